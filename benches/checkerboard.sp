@@ -1,0 +1,28 @@
+pharam checkerboard and inverse
+* Writes the checkerboard to all 16 words, reads each word just before writing its
+* inverse, then reads the inverse. pharam/checkerboard.py counts the wrong bits.
+.include $ROOT/benches/testbed.sp
+.include $ROOT/cells/pharam.sp
+.include $ROOT/benches/stimulus/checkerboard.inc
+.param period=10n
+.csparam tstop={tstop}
+
+* supplies
+Vbench vbench 0 {vdd}
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdda}
+
+Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15
++ clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vbench vdd vdda 0 pharam_testbed
+
+.control
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
+tran 20p $&tstop
+rusage totcputime
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+set wr_singlescale
+set wr_vecnames
+wrdata checkerboard.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
+.endc
+.end

@@ -1,0 +1,1 @@
+"""pharam measurement code and model."""
