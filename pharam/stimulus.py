@@ -11,7 +11,7 @@ from pathlib import Path
 from pharam import pattern
 
 EDGE = "100p"
-CELL_NODE = "xtb.xmacro.xcol{bit}.xrow{row}"
+COLUMN = "xtb.xmacro.xcol{bit}"
 PINS = ["clk", "ce", "we", "pd"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
 
 
@@ -105,8 +105,9 @@ def preset(name, words, folder):
     for row, word in enumerate(words):
         for bit in range(pattern.BITS):
             one = (word >> bit) & 1
-            cell = CELL_NODE.format(bit=bit, row=row)
-            text.append(f".ic v({cell}.q)={{{'vdda' if one else '0'}}} v({cell}.qb)={{{'0' if one else 'vdda'}}}")
+            column = COLUMN.format(bit=bit)
+            text.append(f".ic v({column}.q{row})={{{'vdda' if one else '0'}}} "
+                        f"v({column}.qb{row})={{{'0' if one else 'vdda'}}}")
     path = Path(folder) / f"{name}_preset.inc"
     path.write_text("\n".join(text) + "\n")
     print(f"wrote {path}")

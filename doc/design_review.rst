@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the
+plan and the locked rows, and a second set of cases was found later by reading the plan and
+the specification. Each finding below was worked as a concrete case. The table gives the
+failing case, its severity, what was changed, and the row, test or run that shows it. A
+finding whose part is not built yet names the part that will bring its test, and stands in
+``signoff/pending`` until then.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - The model's access left out the clock-to-wordline path (clock buffer, flip-flops,
+       delay chain), about 1.2 ns at ss, so it read about 35% low against a 15% row.
+     - Serious
+     - The decoder delay is CLK to RWL at 50% from ctrl and rowdec run together, the sense
+       delay is RBL at the trip to Q at 50% with its real load, and I_read is net of the
+       keeper at the trip.
+     - ``model_access_error`` at every corner, and a model unit test that a missing term
+       moves the prediction by more than 15%. The model is not built yet (pending).
+   * - R2
+     - The self-test's retention pause held every cell at 0 only, so a cell that loses a
+       stored 1 first escaped.
+     - Serious
+     - The controller pauses after "down r0 w1" (all ones) and after "down r1 w0" (all
+       zeros).
+     - The self-test bench injects retention faults of both polarities. The self-test is
+       not built yet (pending).
+   * - R3
+     - The CI time budget counted 3,300 transistors at 156 timepoints a cycle and left 41
+       whole-macro transients out, about 300 CPU minutes against a 30-minute aim.
+     - Serious
+     - Every run is counted. The checkerboard bench sets ``minutes = 60``, planted circuit
+       faults aim at the hold and write benches, and the Q load is a kit gate with the
+       flip-flop's input capacitance.
+     - The first typical checkerboard run records its timepoints and CPU time in the
+       README, and ``.ci/run`` prints its total time.
+   * - R4
+     - The read-against-keeper ratio was set at ss only, but sf moves the PMOS keeper almost
+       to fast while the NMOS read stack stays slow.
+     - Minor
+     - The keeper is sized against ss and sf at -40 C.
+     - ``checkerboard_0v95_25mhz`` at sf, and ``read_access`` at sf, -40 C.
+   * - R5
+     - The keeper was never tested at its worst leakage: a read of 0 with the other 15 rows
+       at 1, with the clock stopped high.
+     - Minor
+     - The access bench presets every other row of the read column to 1, and its last read
+       of 0 holds the clock high for 1 us.
+     - ``keeper_held_clock`` at ff and fs, 125 C, 1.32 V: Q stays at 0.
+   * - R6
+     - The write bench swept one side from a symmetric start, which can leave the latch
+       metastable and read the best possible value.
+     - Minor
+     - Both sides are swept from a forced state. The row takes one fixed side (see C2), and
+       a sweep with no flip or a flip at its first step fails.
+     - ``write_margin_mean`` and ``write_margin_sigma``, and the unit tests of
+       ``pharam/write.py``.
+   * - R7
+     - With the clock stopped high after a write, WWL and the write driver stayed on in
+       power-down, and the written cells held VDDAV at about 0.65 V.
+     - Minor
+     - PD clears WCLK, RCLK and WEN_DRV at once, without a clock edge.
+     - ``powerdown_cleared``, ``powerdown_collapse`` and ``powerdown_wake``.
+   * - R8
+     - The write bitlines and the control lines that cross all 16 columns had no wire load.
+     - Minor
+     - The macro and column netlists carry estimated loads until the blocks are drawn.
+     - The netlist comments give each load and its length.
+   * - R9
+     - The power target was below the input flip-flops' own energy, and a pull-up fighting
+       its write driver would add about 1.2 pJ a cycle.
+     - Minor
+     - The target is 2 pJ a cycle, and the write driver is a NAND2 on each bitline, so its
+       pull-up is off while it pulls.
+     - ``active_power``.
+   * - R10
+     - The paths between the self-test and the macro were untimed, because the macro has no
+       Liberty view.
+     - Minor
+     - Input and output delays from the macro's simulated setup, hold and access times.
+     - The flow's timing report names these ports. The flow is not built yet (pending).
+   * - R11
+     - The clock-and-chain share of access was about 1.2 ns at slow, not 0.8 ns.
+     - Minor
+     - The budget is 3 ns at 1.08 V against the 5 ns limit, and 1.7 ns at typical.
+     - ``read_access`` and ``read_access_typical``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - C1
+     - A decoder slip that maps two addresses to one row passes a write-all, read-all
+       checkerboard, since both words hold the same pattern.
+     - Serious
+     - The checkerboard reads each word just before writing its inverse, in the same 64
+       cycles, and a rowdec bench checks that each address raises only its own wordlines.
+     - ``rowdec_one_hot``, and the unit tests of ``pharam/checkerboard.py`` with two
+       addresses on one row and with one address bit decoded.
+   * - C2
+     - The smaller of two lobes is a folded distribution whose sigma reads low, so a
+       mean minus 4 sigma goal on it passes wrongly.
+     - Serious
+     - Every margin row takes one fixed side in every sample, the side with the worse
+       nominal value, so a sample's sigma is not folded. The other side and the worse of
+       the two are printed for the record. The model will count both sides in the fail
+       probability.
+     - The hold, write and retention rows, and the unit tests of their measurements.
+   * - C3
+     - A TEST_RESUME held high skips the second retention pause, or both.
+     - Serious
+     - The controller leaves a pause only after the synchronised TEST_RESUME has been seen
+       low and then high within that pause.
+     - Self-test bench cases with TEST_RESUME held high from the start and after the first
+       pause. The self-test is not built yet (pending).

@@ -1,0 +1,89 @@
+"""Write flip voltage"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pharam.waveform import WaveformError, column, read_table
+
+Q_HIGH = "q1"
+Q_LOW = "q0"
+
+# Each side: its table, the node preset high, the node preset low and the swept bitline
+SIDES = {
+    Q_HIGH: ("write_q.txt", "v(q)", "v(qb)", "v(wbl)"),
+    Q_LOW: ("write_qb.txt", "v(qb)", "v(q)", "v(wblb)"),
+}
+
+# Fixed side
+# Every sample reports the same side, so that mismatch spreads the figure both ways instead
+# of being folded by a pick of the smaller side. Set from the nominal tt runs at 1.08 V, Q at
+# 1 with WBL swept against QB at 1 with WBLB swept: 291.54 against 291.83 mV at -40 C, and
+# 349.86 mV for both at 125 C. The sides agree within 1 mV, so the side where Q holds 1 is
+# taken, which is also the lower one.
+FIXED_SIDE = Q_HIGH
+
+START = 0.01         # share of the starting level the bitline must fall before a flip counts
+
+
+def flip_voltage(table, high, low, bitline):
+    """Bitline voltage where the preset state flips, in volts."""
+    state = column(table, high) - column(table, low)
+    swept = column(table, bitline)
+
+    # check the preset
+    level = max(column(table, high)[0], column(table, low)[0])
+    if state[0] <= 0.5 * level:
+        raise WaveformError(f"{high} not preset high: {high} - {low} = {state[0]:.3f} V at the start")
+
+    # find the first crossing
+    crossed = np.nonzero((state[:-1] > 0) & (state[1:] <= 0))[0]
+    if not len(crossed):
+        raise WaveformError(f"no flip, {bitline} fell to {swept.min():.3f} V")
+    index = crossed[0]
+    fraction = state[index] / (state[index] - state[index + 1])
+    voltage = swept[index] + fraction * (swept[index + 1] - swept[index])
+
+    # reject a flip before the ramp
+    if voltage >= (1 - START) * swept[0]:
+        raise WaveformError(f"flip at the first step, {bitline} = {voltage:.3f} V, the cell was not held")
+    return float(voltage)
+
+
+def measure(folder):
+    """Flip voltage of both sides, in volts."""
+    flips = {}
+    for side, (name, high, low, bitline) in SIDES.items():
+        try:
+            flips[side] = flip_voltage(read_table(folder / name), high, low, bitline)
+        except WaveformError as error:
+            raise WaveformError(f"{name}: {error}") from None
+    return flips
+
+
+def figures(flips, side=FIXED_SIDE):
+    fixed = flips[side]
+    other = flips[Q_LOW if side == Q_HIGH else Q_HIGH]
+    return {
+        "flip_mv": 1e3 * fixed,
+        "flip_other_mv": 1e3 * other,
+        "flip_min_mv": 1e3 * min(fixed, other),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        flips = measure(folder)
+    except WaveformError as error:
+        print(f"write: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(flips).items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
