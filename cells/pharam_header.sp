@@ -10,4 +10,7 @@ XP2 gate pd_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 
 * switch the array rail
 XHDR VDDAV gate VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 8 fingers of 2 um
+
+* collapse VDDAV in power-down
+XDIS VDDAV gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 50 uA empties the array rail in tens of ns
 .ends pharam_header
