@@ -1,7 +1,4 @@
 pharam read access
-* The array is preset to all ones but word 15. Word 14 (ones) and word 15 (zeros) are read
-* in turn, so Q of bits 0 and 15 falls and rises. Access is CLK 50% to Q 50%, the slowest of
-* the four. The last read of 0 holds the clock high for 1 us to load the keeper.
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/access.inc
@@ -21,9 +18,11 @@ Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd1
 
 .control
 save v(clk) v(q0) v(q15)
-tran 10p $&tstop
+tran 10p $&tstop 0 200p
 
-* read 0 at the third edge, read 1 at the fourth
+* access, slowest of four edges
+* Word 15 (zeros) is read at the third edge and word 14 (ones) at the fourth. Every other
+* word holds ones, so the read of 0 has 15 leaking cells on its bitline.
 let half = vdd / 2
 let edge0 = 3 * period
 let edge1 = 4 * period
@@ -41,7 +40,7 @@ meas tran q0_read0 find v(q0) at=$&late0
 meas tran q15_read0 find v(q15) at=$&late0
 meas tran q0_read1 find v(q0) at=$&late1
 meas tran q15_read1 find v(q15) at=$&late1
-let wrong = (q0_read0 > 0.2 * vdd) + (q15_read0 > 0.2 * vdd) + (q0_read1 < 0.8 * vdd) + (q15_read1 < 0.8 * vdd)
+let wrong = (q0_read0 gt 0.2 * vdd) + (q15_read0 gt 0.2 * vdd) + (q0_read1 lt 0.8 * vdd) + (q15_read1 lt 0.8 * vdd)
 echo "read_errors = $&wrong"
 
 * clock held high for 1 us on a read of 0

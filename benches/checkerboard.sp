@@ -1,11 +1,10 @@
 pharam checkerboard and inverse
-* Writes the checkerboard to all 16 words, reads each word just before writing its
-* inverse, then reads the inverse. pharam/checkerboard.py counts the wrong bits.
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/checkerboard.inc
 .param period=10n
 .csparam tstop={tstop}
+.csparam period={period}
 
 * supplies
 Vbench vbench 0 {vdd}
@@ -17,7 +16,9 @@ Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd1
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
-tran 20p $&tstop
+* cap the step in the idle part of each cycle
+let tmax = period / 50
+tran 20p $&tstop 0 $&tmax
 rusage totcputime
 let timepoints = length(time)
 echo "timepoints = $&timepoints"

@@ -1,6 +1,4 @@
 pharam active power
-* Alternating write and read, the data inverted at every write. Power is taken from VDD and
-* VDDA over seven write-read pairs after the first pair.
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/power.inc
@@ -20,7 +18,7 @@ Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd1
 
 .control
 save i(vdd) i(vdda) v(xtb.xmacro.vddav) v(clk)
-tran 20p $&tstop
+tran 20p $&tstop 0 100p
 
 * measure window, cycles 2 to 15
 let start = 3 * period

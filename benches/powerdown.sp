@@ -1,7 +1,4 @@
 pharam power-down and wake
-* A write of word 3 leaves the clock high, PD rises during it and stays high for 2 us with
-* the clock still high. The wordlines and the write driver must be cleared, VDDAV must
-* collapse, and after PD falls a write and a read of word 3 must work.
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .param period=20n
@@ -57,9 +54,10 @@ Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd1
 .control
 save v(clk) v(q0) v(q1) v(xtb.xmacro.vddav) v(xtb.xmacro.wwl3) v(xtb.xmacro.wen_drv)
 let tend = twake + 4 * period
-tran 20p $&tend
+tran 20p $&tend 0 1n
 
 * cleared at once, collapsed by the end
+* PD rises while the clock is held high after the write of word 3.
 let settle = tpd + 2n
 let late = twake - 1n
 meas tran wwl_max max v(xtb.xmacro.wwl3) from=$&settle to=$&late
@@ -74,7 +72,7 @@ echo "vddav_pd_mv = $&vddav_pd_mv"
 let sample = twake + 3.9 * period
 meas tran q0_wake find v(q0) at=$&sample
 meas tran q1_wake find v(q1) at=$&sample
-let wake_errors = (q0_wake > 0.2 * vdd) + (q1_wake < 0.8 * vdd)
+let wake_errors = (q0_wake gt 0.2 * vdd) + (q1_wake lt 0.8 * vdd)
 echo "wake_errors = $&wake_errors"
 .endc
 .end

@@ -1,6 +1,4 @@
 pharam standby leakage
-* One write, then the clock stops low with the header on. The array leakage is the VDDA
-* current averaged over the last 200 ns of a 400 ns stop, taken from the transient.
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/standby.inc
@@ -19,9 +17,11 @@ Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd1
 
 .control
 save i(vdd) i(vdda)
-tran 20p $&tend
+tran 20p $&tend 0 1n
 
 * average over the settled stop
+* Idle currents come from the transient, because a failed operating point silently
+* becomes a transient one and leaves latches metastable.
 let from = tstart + 200n
 meas tran idda avg i(vdda) from=$&from to=$&tend
 meas tran idd avg i(vdd) from=$&from to=$&tend

@@ -1,6 +1,4 @@
-* pharam testbed: input drivers, macro and output loads
-* Every pin is driven by a kit buffer on the bench supply, and every Q carries 10 fF of
-* wire and the input of a kit gate with the D-pin capacitance of sg13g2_dfrbpq_1.
+* pharam testbed
 .subckt pharam_testbed sclk sce swe spd sa0 sa1 sa2 sa3
 + sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15
 + clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vbench vdd vdda vss
@@ -36,6 +34,8 @@ Xmacro clk ce we pd a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d1
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vss pharam
 
 * output loads
+* A kit gate with the D-pin capacitance of sg13g2_dfrbpq_1 stands in for the flip-flop,
+* which would cost 32 transistors a bit in every whole-macro run.
 Cq0 q0 vss 10f
 Xload0 qload0 q0 vbench vss sg13g2_dlygate4sd3_1
 Cq1 q1 vss 10f

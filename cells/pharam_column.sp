@@ -4,7 +4,7 @@
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + PRE_B WEN_DRV D LAT Q VDD VDDA VSS
 
-* store the bits
+* cells
 Xrow0 WWL0 RWL0 wbl wblb rbl q0 qb0 VDDA VSS pharam_bitcell
 Xrow1 WWL1 RWL1 wbl wblb rbl q1 qb1 VDDA VSS pharam_bitcell
 Xrow2 WWL2 RWL2 wbl wblb rbl q2 qb2 VDDA VSS pharam_bitcell
@@ -22,43 +22,35 @@ Xrow13 WWL13 RWL13 wbl wblb rbl q13 qb13 VDDA VSS pharam_bitcell
 Xrow14 WWL14 RWL14 wbl wblb rbl q14 qb14 VDDA VSS pharam_bitcell
 Xrow15 WWL15 RWL15 wbl wblb rbl q15 qb15 VDDA VSS pharam_bitcell
 
-* load the bitlines with their wire
-* Each bitline runs 16 cell pitches plus the periphery, about 40 um at 0.15 fF/um.
-Crbl rbl VSS 6f
-Cwbl wbl VSS 6f
-Cwblb wblb VSS 6f
+* bitline wire
+Crbl rbl VSS 6f $ 40 um at 0.15 fF/um
+Cwbl wbl VSS 6f $ 40 um at 0.15 fF/um
+Cwblb wblb VSS 6f $ 40 um at 0.15 fF/um
 
-* precharge the read bitline
-* About 20 fF of bitline returns to 80% of VDD within 0.3 ns at ss, -40 C and 0.95 V.
-XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* precharge RBL
+XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 20 fF to 80% in 0.3 ns, ss -40 C 0.95 V
 
-* keep the read bitline high until the sense trips
-* The 2 um channel sets the keeper current between 1.3 and 2.6 uA at the sense trip over all
-* corners. That is about 40 times the leakage of 15 unselected cells holding 1 at ff 125 C,
-* and under 1/15 of one read stack at sf -40 C 0.95 V.
-XKEEP rbl sense VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* keeper
+* The keeper current at the sense trip is 1.3 to 2.6 uA over the corners. That is about
+* 40 times the leakage of 15 idle cells at ff 125 C, and under 1/15 of one read stack at
+* sf -40 C 0.95 V.
+XKEEP rbl sense VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long channel sets the weak current
 
-* sense the read bitline
-* A wide PMOS against a minimum-width 1 um NMOS puts the trip about 0.45 V below VDD at
-* 1.2 V. Longer NMOS channels gain little, and the NMOS only has to reset the output during
-* precharge.
-XSENSEP sense rbl VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XSENSEN sense rbl VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* skewed sense
+XSENSEP sense rbl VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ trip 0.45 V below VDD at 1.2 V
+XSENSEN sense rbl VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, only resets in precharge
 
-* invert the latch enable
-* It drives one pass PMOS and one feedback NMOS.
-XLATBP lat_b LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XLATBN lat_b LAT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* latch enable
+XLATBP lat_b LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives two gates
+XLATBN lat_b LAT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 
-* pass the sense output while LAT is high
-* The feedback is clocked off while LAT is high, so these stacks are sized for speed alone.
-XPASSP1 pass_p sense VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* transparent stage
+XPASSP1 pass_p sense VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ feedback is off, sized for speed
 XPASSP2 hold_b lat_b pass_p VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XPASSN2 hold_b LAT pass_n VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XPASSN1 pass_n sense VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
-* hold the value while LAT is low
-* Minimum devices, as they only hold the node.
+* hold stage
 XHOLDP hold hold_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XHOLDN hold hold_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFBP1 fb_p hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -66,27 +58,23 @@ XFBP2 hold_b LAT fb_p VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 XFBN2 hold_b lat_b fb_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XFBN1 fb_n hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* drive Q
-* The load is 10 fF of wire and one kit gate input, and the 2:1 ratio gives even edges.
-XQP Q hold_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XQN Q hold_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Q driver
+XQP Q hold_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 10 fF wire and one gate
+XQN Q hold_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2:1 for even edges
 
-* invert the write data
-* It drives one NAND input.
+* write data
 XDBP db D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XDBN db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* drive WBL low for a 0
-* The 1 um stack holds the bitline near ground against one 0.2 um access device, and the
-* cell flips within 0.2 ns of WWL at every corner. The NAND's own PMOS is the bitline
-* pull-up. It is off while the stack pulls and only has to restore the line between writes.
-XWBLN1 wbl WEN_DRV wbl_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* WBL driver
+* The NAND's own PMOS pair is the bitline pull-up. It is off whenever the stack pulls,
+* so the driver never fights it.
+XWBLN1 wbl WEN_DRV wbl_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ flips the cell within 0.2 ns of WWL
 XWBLN2 wbl_n db VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWBLP1 wbl WEN_DRV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XWBLP2 wbl db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* drive WBLB low for a 1
-* Sized as the WBL driver.
+* WBLB driver
 XWBLBN1 wblb WEN_DRV wblb_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWBLBN2 wblb_n D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWBLBP1 wblb WEN_DRV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u

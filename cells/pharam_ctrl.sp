@@ -4,18 +4,17 @@
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + PRE_B WCLK RCLK WEN_DRV LAT VDD VSS
 
-* buffer the clock
-* A buf_8 drives the 22 flip-flop clock pins (about 61 fF) and the timing gates.
-XCLKBUF clk_buf CLK VDD VSS sg13g2_buf_8
+* clock buffer
+XCLKBUF clk_buf CLK VDD VSS sg13g2_buf_8 $ 22 clock pins, about 61 fF
 XPDB pd_b PD VDD VSS sg13g2_inv_1
 
-* capture the address
+* address flops
 XAQ0 AQ0 clk_buf A0 VDD VDD VSS sg13g2_dfrbpq_1
 XAQ1 AQ1 clk_buf A1 VDD VDD VSS sg13g2_dfrbpq_1
 XAQ2 AQ2 clk_buf A2 VDD VDD VSS sg13g2_dfrbpq_1
 XAQ3 AQ3 clk_buf A3 VDD VDD VSS sg13g2_dfrbpq_1
 
-* capture the data
+* data flops
 XDQ0 DQ0 clk_buf D0 VDD VDD VSS sg13g2_dfrbpq_1
 XDQ1 DQ1 clk_buf D1 VDD VDD VSS sg13g2_dfrbpq_1
 XDQ2 DQ2 clk_buf D2 VDD VDD VSS sg13g2_dfrbpq_1
@@ -33,20 +32,21 @@ XDQ13 DQ13 clk_buf D13 VDD VDD VSS sg13g2_dfrbpq_1
 XDQ14 DQ14 clk_buf D14 VDD VDD VSS sg13g2_dfrbpq_1
 XDQ15 DQ15 clk_buf D15 VDD VDD VSS sg13g2_dfrbpq_1
 
-* capture the command
-* The CE flip-flop is held in reset while PD is high, so an edge in power-down starts nothing.
+* command flops
+* The CE flop is held in reset while PD is high, so a clock edge in power-down starts
+* nothing.
 XWEQ we_q clk_buf WE VDD VDD VSS sg13g2_dfrbpq_1
 XCEQ ce_q clk_buf CE pd_b VDD VSS sg13g2_dfrbpq_1
 
-* decode the command
+* command decode
 XRDEN rd_en we_q ce_q VDD VSS sg13g2_nor2b_1
 XWRGO wr_go ce_q we_q pd_b VDD VSS sg13g2_and3_1
 
-* delay the clock
-* Each stage is a buf_1, two inverters of the same devices as the flip-flop and decoder
-* gates, so the chain tracks the address path across corners. clk_mid opens the write
-* driver once wr_go has settled. clk_late releases the wordline clocks once the decoder
-* has settled, and clk_pre holds PRE_B high until the write driver has released.
+* delay chain
+* The chain is built of buf_1 cells, so it tracks the flop and decoder gates over the
+* corners. clk_mid opens the write driver after wr_go settles, clk_late opens the wordline
+* window after the decoder settles, and clk_pre holds PRE_B high until the write driver
+* has let go.
 XDLY1 dly1 clk_buf VDD VSS sg13g2_buf_1
 XDLY2 dly2 dly1 VDD VSS sg13g2_buf_1
 XDLY3 dly3 dly2 VDD VSS sg13g2_buf_1
@@ -62,28 +62,26 @@ XDLY12 dly12 dly11 VDD VSS sg13g2_buf_1
 XDLY13 dly13 dly12 VDD VSS sg13g2_buf_1
 XDLY14 clk_pre dly13 VDD VSS sg13g2_buf_1
 
-* open the wordline window
-* The window closes with clk_buf, so the falling edge of CLK ends RCLK and WCLK at once.
+* wordline window
+* The window closes with clk_buf, so the falling CLK edge ends RCLK and WCLK at once.
 XWIN window clk_buf clk_late VDD VSS sg13g2_and2_1
 
-* make the wordline clocks
-* PD enters each last gate or the gate before it, so power-down clears them without waiting
-* for an edge.
+* wordline clocks
+* PD enters each last gate or the one before it, so power-down clears them without a
+* clock edge.
 XRCLK RCLK window rd_en pd_b VDD VSS sg13g2_and3_2
 XWCLK WCLK window wr_go VDD VSS sg13g2_and2_2
 
-* open the output latch on a read
-* A buf_4 drives the latch enables of 16 columns.
+* output latch enable
 XLATEN lat_en window rd_en pd_b VDD VSS sg13g2_and3_1
-XLAT LAT lat_en VDD VSS sg13g2_buf_4
+XLAT LAT lat_en VDD VSS sg13g2_buf_4 $ 16 latch enables
 
-* enable the write drivers
-* The enable rises with clk_mid, well ahead of WWL, and falls with clk_late, well after it.
-* A nand2_2 and an inv_8 drive the 32 write driver gates of 16 columns (about 100 fF).
+* write driver enable
+* WEN_DRV rises with clk_mid, well ahead of WWL, and falls with clk_late, well after it.
 XWENWIN wen_window clk_mid clk_late VDD VSS sg13g2_or2_1
 XWENB wen_b wen_window wr_go VDD VSS sg13g2_nand2_2
-XWEN WEN_DRV wen_b VDD VSS sg13g2_inv_8
+XWEN WEN_DRV wen_b VDD VSS sg13g2_inv_8 $ 64 driver gates, about 100 fF
 
-* hold the precharge off
+* precharge
 XPRE PRE_B clk_buf clk_pre VDD VSS sg13g2_or2_2
 .ends pharam_ctrl

@@ -1,13 +1,11 @@
 """Hold static noise margin"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from pharam import butterfly
-from pharam.waveform import WaveformError, column, read_table
+from pharam.waveform import WaveformError, column, read_table, report
 
 # Fixed lobe
 # Every sample reports the same lobe, so that mismatch spreads the figure both ways
@@ -50,16 +48,8 @@ def figures(lobes, side=FIXED_SIDE):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        lobes, _ = butterfly_lobes(read_table(folder / "hold_q.txt"), read_table(folder / "hold_qb.txt"))
-    except WaveformError as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures(lobes).items():
-        print(f"{name} = {value:.2f}")
-    return 0
-
+    return report("hold", lambda folder: figures(butterfly_lobes(
+        read_table(folder / "hold_q.txt"), read_table(folder / "hold_qb.txt"))[0]))
 
 if __name__ == "__main__":
     sys.exit(main())

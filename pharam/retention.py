@@ -1,13 +1,11 @@
 """Data retention voltage"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from pharam import hold
-from pharam.waveform import WaveformError, read_table
+from pharam.waveform import WaveformError, read_table, report
 
 # Fixed lobe
 # The retention figure follows the lobe of the hold figure. In the nominal tt runs both
@@ -74,16 +72,7 @@ def figures(steps, side=FIXED_SIDE):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(read_steps(folder))
-    except WaveformError as error:
-        print(f"retention: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.1f}")
-    return 0
-
+    return report("retention", lambda folder: figures(read_steps(folder)), digits=1)
 
 if __name__ == "__main__":
     sys.exit(main())

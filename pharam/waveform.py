@@ -1,6 +1,8 @@
 """ngspice wrdata tables"""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -54,3 +56,16 @@ def value_at(time, values, instant):
     if instant < time[0] or instant > time[-1]:
         raise WaveformError(f"t={instant:g} outside the record {time[0]:g}..{time[-1]:g}")
     return float(np.interp(instant, time, values))
+
+
+def report(name, measure, digits=2):
+    """Print a post script's figures from the run folder, or fail on a bad waveform."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = measure(folder)
+    except WaveformError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.{digits}f}")
+    return 0

@@ -1,12 +1,10 @@
 """Write flip voltage"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from pharam.waveform import WaveformError, column, read_table
+from pharam.waveform import WaveformError, column, read_table, report
 
 Q_HIGH = "q1"
 Q_LOW = "q0"
@@ -74,16 +72,7 @@ def figures(flips, side=FIXED_SIDE):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        flips = measure(folder)
-    except WaveformError as error:
-        print(f"write: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures(flips).items():
-        print(f"{name} = {value:.2f}")
-    return 0
-
+    return report("write", lambda folder: figures(measure(folder)))
 
 if __name__ == "__main__":
     sys.exit(main())

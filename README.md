@@ -1,0 +1,112 @@
+# pharam
+
+pharam is a 256-bit synchronous SRAM macro, 16 words of 16 bits, for IHP SG13G2 in sg13_lv
+MOS devices. It is the packet and configuration buffer of a radio SoC, and it reads in 5 ns
+at 1.08 V from -40 to 125 C and works from 0.95 to 1.32 V. Each bit is an 8T cell with a
+decoupled two-transistor read port, so a read never disturbs the latch. The read bitline is
+single-ended, precharged, held by a keeper and sensed by a skewed inverter. A PMOS header
+cuts the array supply in power-down, and the data is lost.
+
+This release is the first transistor-level cut of the whole macro, simulated as a
+schematic with estimated wire loads. No block is drawn yet.
+
+## Block diagram
+
+```
+  CLK CE WE PD A[3:0] D[15:0]                         VDDA
+        |                                               |
+  +-----v------------------+    PD              +-------v--------+
+  | pharam_ctrl            |------------------->| pharam_header  |
+  | input flops, clock     |                    | PMOS header    |
+  | buffer, delay chain    |                    +-------+--------+
+  +--+-----------+------+--+                            | VDDAV
+     | A, WCLK,  | DQ   | PRE_B, LAT, WEN_DRV           |
+     | RCLK      |      |                               |
+  +--v--------+  |  +---v-------------------------------v---+
+  | pharam_   |  +-->  16 x pharam_column                    |
+  | rowdec    |     |  16 x 8T cells, RBL precharge, keeper, |---> Q[15:0]
+  | 4 to 16   |====>|  skewed sense, latch, Q driver,        |
+  +-----------+     |  write driver                          |
+   WWL[15:0],       +----------------------------------------+
+   RWL[15:0]
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | Clock. A rising edge starts a read or a write. |
+| CE | in | Access enable, sampled at the rising edge. Ignored while PD is high. |
+| WE | in | Write when high, read when low, sampled at the rising edge. |
+| A[3:0] | in | Word address, sampled at the rising edge. |
+| D[15:0] | in | Write data, sampled at the rising edge. |
+| Q[15:0] | out | Read data, valid one access time after the edge of a read and held until the next read. |
+| PD | in | Power-down, level sensitive. High turns the header off and clears the wordlines and write drivers at once. |
+| VDD | supply | Periphery, 0.95 to 1.32 V. |
+| VDDA | supply | Array, through the header. Equal to VDD in use and never above it. |
+| VSS | supply | Ground. |
+
+## Operation
+
+A rising CLK edge captures A, D, WE and CE in flip-flops and releases the read bitlines,
+which are then held only by their keepers. A delay chain of kit buffers opens the wordline
+window once the address has passed the decoder, with at least 30% margin. On a read, the
+selected RWL rises, a cell holding 1 pulls its read bitline down, and the skewed inverter
+trips about 0.45 V below VDD and turns its keeper off. The output latch is open during the
+window and passes the value to Q. On a write, WEN_DRV pulls one write bitline of every column
+low before WWL rises. The falling CLK edge closes the window, the wordlines fall first, then
+the write drivers let go, and then PRE_B precharges the read bitlines for the next cycle.
+
+Power-down is entered by raising PD at any time, also with the clock stopped high. The
+header turns off, a small NMOS empties the array rail, and WCLK, RCLK and WEN_DRV are
+cleared without a clock edge. After PD falls, the array rail is back within a few
+nanoseconds, and the first write may follow at the next clock edge. Standby is the clock
+stopped with the header on, and the data is kept.
+
+## Results
+
+Every figure below comes from `signoff sim signoff/pharam.toml BENCH --corner tt` on the
+schematic with estimated wire loads, at the conditions of its row. The full list of rows,
+corners and their figures is printed by `signoff run signoff/pharam.toml`. Rows that are not
+met or not built yet are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+The checkerboard run at 1.2 V and 100 MHz took TIMEPOINTS accepted timepoints and CPU_TIME
+of CPU time on one thread.
+
+There is no feedback amplifier and no self-biased block in pharam, so no stability or
+start-up row applies.
+
+## Not built yet
+
+The model, the March C- self-test with its OpenROAD flow, the drawn and extracted column and
+the planted faults are not built yet. Each one stands in `signoff/pending` with the rows that
+wait for it. Until the column is drawn, every row is judged on the schematic.
+
+## Building and checking
+
+You need make, Python 3 with numpy and pytest, ngspice, the IHP SG13G2 PDK under PDK_ROOT,
+and `signoff`, the sign-off command that this project needs. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, and is not a sign-off.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the typical checkerboard and prints its table |
+| `make test` | builds the generated netlist and stimulus, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make generate` | rewrites `cells/pharam.sp` and `benches/stimulus/` after a change of the macro or a pattern |
+| `.ci/run` | installs what the checks use and runs `make test` |
+
+`make test` is the test command that CI runs.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a file; `cells/pharam.sp` is typed out by `cells/make_pharam.py` |
+| `benches/` | ngspice decks, one a bench; `benches/stimulus/` is typed out by `pharam/stimulus.py` |
+| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard |
+| `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the copy of the locked rows, and the pending list |
+| `doc/` | the design review table and the design notes |

@@ -1,0 +1,22 @@
+# Whole-macro run time
+
+## What failed
+
+The first typical checkerboard, access and power-down runs of the whole macro had used
+nine CPU minutes before they were stopped. At that rate the 0.95 V, 25 MHz checkerboard
+would have needed more than two hours, well past its 60-minute limit.
+
+## Cause
+
+ngspice caps its internal time step at the print step of `tran` when no maximum step is
+given. With a 20 ps print step, every run took at least 50 timepoints a nanosecond, also in
+the idle part of each cycle and through the 1 us and 2 us holds, at about 70 ms of CPU a
+timepoint for the whole macro.
+
+## Fix
+
+Every whole-macro bench now gives `tran` a maximum step of its own. It is a fiftieth of the
+clock period for the checkerboard, 200 ps for access, 100 ps for power and 1 ns for the
+standby and power-down holds. The edges are still resolved, because the PWL corners of the
+stimulus are breakpoints and the truncation error control shortens the step while nodes
+move.
