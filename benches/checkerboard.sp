@@ -2,6 +2,8 @@ pharam checkerboard and inverse
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/checkerboard.inc
+* array preset: inverse of the first writes
+.include $ROOT/benches/stimulus/checkerboard_preset.inc
 .param period=10n
 .csparam tstop={tstop}
 .csparam period={period}

@@ -2,6 +2,8 @@ pharam active power
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/power.inc
+* array preset: every write flips all bits
+.include $ROOT/benches/stimulus/power_preset.inc
 .param period=10n
 .csparam period={period}
 .csparam tstop={tstop}

@@ -1,6 +1,8 @@
 pharam power-down and wake
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
+* array preset: checkerboard
+.include $ROOT/benches/stimulus/standby_preset.inc
 .param period=20n
 .param t0=period
 .param tpd={2*period + 5n}

@@ -2,6 +2,8 @@ pharam standby leakage
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/standby.inc
+* array preset: checkerboard
+.include $ROOT/benches/stimulus/standby_preset.inc
 .param period=10n
 .csparam tstart={tstop}
 .csparam tend={tstop + 400n}

@@ -39,6 +39,11 @@ def checkerboard():
     return cycles
 
 
+def checkerboard_preset():
+    """The inverse of the first pattern, so that every first write flips every cell."""
+    return [checkerboard_word(address) ^ ALL_ONES for address in range(WORDS)]
+
+
 def alternating(pairs=8):
     """Write and read in turn, with the data inverted at every write, for active power."""
     cycles = [Cycle("idle")]
@@ -50,9 +55,19 @@ def alternating(pairs=8):
     return cycles
 
 
+def alternating_preset():
+    """The inverse of each written word, so that every write flips all 16 bits."""
+    return [checkerboard_word(address) ^ ALL_ONES for address in range(WORDS)]
+
+
 def standby():
     """One write, then the clock stops low with the header on."""
     return [Cycle("idle"), Cycle("write", 5, 0x5555), Cycle("idle")]
+
+
+def standby_preset():
+    """The checkerboard, a stored state for the leakage and power-down benches."""
+    return [checkerboard_word(address) for address in range(WORDS)]
 
 
 def access():

@@ -116,8 +116,11 @@ def preset(name, words, folder):
 def main(folder="benches/stimulus"):
     Path(folder).mkdir(parents=True, exist_ok=True)
     write("checkerboard", pattern.checkerboard(), folder)
+    preset("checkerboard", pattern.checkerboard_preset(), folder)
     write("power", pattern.alternating(), folder)
+    preset("power", pattern.alternating_preset(), folder)
     write("standby", pattern.standby(), folder)
+    preset("standby", pattern.standby_preset(), folder)
     write("access", pattern.access(), folder)
     preset("access", pattern.access_preset(), folder)
 
