@@ -31,9 +31,10 @@ set wr_singlescale
 set wr_vecnames
 
 * step the array supply down, both sweeps at each step
+* 600 mV to 25 mV; a lobe is under 20 mV at 25 mV
 let index = 0
 let supply = 0.6
-while index < 23
+while index < 24
   let step = supply / 200
   alter Vvdda dc = supply
 

@@ -1,0 +1,25 @@
+# Retention sweep floor and write tolerance
+
+## What failed
+
+In the first run over all corners, 8 of the 500 retention samples gave no figure:
+"lobe still open at 50 mV, the last step". One write sample, ss at -40 C, seed 31, stopped
+with 'timestep too small' on the wordline buffer at 15 us, during the flip.
+
+## Cause
+
+The retention sweep stopped at 50 mV. A cell that mismatch tips to one state keeps the
+lobe of that state, and at 50 mV it was still above the 20 mV closing level, so the
+closing supply was not in the sweep. A square can be no larger than half the supply, so
+only a floor under 40 mV bounds every sample.
+
+The write flip is a fast regenerative event inside a 20 us ramp. With KLU and reltol 1e-3
+the step collapsed there; with reltol 1e-4, or with Sparse 1.3, the same sample ran
+through.
+
+## Fix
+
+The retention sweep takes one more 25 mV step, down to 25 mV, where every lobe is below
+20 mV. The write bench sets reltol 1e-4 for itself; it is one cell, so the cost is small.
+Both fixes were rerun on the failing samples: the retention sample at ff, -40 C, seed 21
+now reads 111.6 mV.
