@@ -21,7 +21,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * cap the step in the idle part of each cycle
 let tmax = period / 50
 tran 20p $&tstop 0 $&tmax
-rusage totcputime
+rusage time
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 set wr_singlescale

@@ -136,6 +136,7 @@ while k < 16
   let t_start = 0.5e-9 + slot * k
   let t_write = 1.5e-9 + slot * k
   let t_write_end = 2.9e-9 + slot * k
+  let t_write_gone = 3.4e-9 + slot * k
   let t_read = 3.0e-9 + slot * k
   let t_read_end = 4.4e-9 + slot * k
   let t_end = 4.5e-9 + slot * k
@@ -151,7 +152,8 @@ while k < 16
       let before = -1
       meas tran before max v(wwl$&j) from=$&t_start to=$&t_write
       let after = -1
-      meas tran after max v(wwl$&j) from=$&t_write_end to=$&t_end
+      * WWL falls to 10% in 0.8 ns at ss
+      meas tran after max v(wwl$&j) from=$&t_write_gone to=$&t_end
       if before < 0 or before > low or after < 0 or after > low
         let bad = 1
       end
