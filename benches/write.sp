@@ -43,8 +43,8 @@ Spreset_q target_q q preset 0 preset_switch
 Spreset_qb target_qb qb preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0 ron=100 roff=1e12
 
-* tighter tolerance through the flip
-.option reltol=1e-4
+* Sparse and a tight tolerance through the flip, where KLU stalled
+.option sparse reltol=1e-4
 
 .csparam supply = {vdda}
 .save v(q) v(qb) v(wbl) v(wblb)

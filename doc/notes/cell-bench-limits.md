@@ -13,13 +13,15 @@ lobe of that state, and at 50 mV it was still above the 20 mV closing level, so 
 closing supply was not in the sweep. A square can be no larger than half the supply, so
 only a floor under 40 mV bounds every sample.
 
-The write flip is a fast regenerative event inside a 20 us ramp. With KLU and reltol 1e-3
-the step collapsed there; with reltol 1e-4, or with Sparse 1.3, the same sample ran
-through.
+The write flip is a fast regenerative event inside a 20 us ramp. With KLU the step
+collapsed there in a few samples. Setting reltol 1e-4 alone only moved the failure: the
+seed 31 sample then passed, and three others (tt and ss at -40 C, sf at 125 C) stopped the
+same way. With the Sparse 1.3 solver all four ran through.
 
 ## Fix
 
 The retention sweep takes one more 25 mV step, down to 25 mV, where every lobe is below
-20 mV. The write bench sets reltol 1e-4 for itself; it is one cell, so the cost is small.
+20 mV. The write bench selects Sparse 1.3 and reltol 1e-4 for itself. It is one cell, so the
+cost is small, and KLU stays for the whole-macro benches.
 Both fixes were rerun on the failing samples: the retention sample at ff, -40 C, seed 21
 now reads 111.6 mV.

@@ -1,0 +1,20 @@
+# Array rail droop in a write
+
+## What failed
+
+In the first run over all corners the power bench read a header drop of 43.5 mV at tt and
+48.2 mV at ff, both at 1.32 V, against the 20 mV design target. The header bench, which
+flips 16 cells on one rail with no macro around them, read 57.9 mV at tt.
+
+## Cause
+
+The header was 16 um wide. A write flips up to 16 cells at once, and their crowbar and
+charging current passes through the header's on resistance. Nothing else holds VDDAV up
+during that edge.
+
+## Fix
+
+The header is now 64 um, in 32 fingers of 2 um, and its gate driver is twice as wide for the
+fourfold gate load. The header bench reads 15.8 mV at tt
+(`signoff sim signoff/pharam.toml header --corner tt`). The wider header adds only its off
+leakage in power-down, which the discharge NMOS sinks many times over.
