@@ -23,5 +23,7 @@ same way. With the Sparse 1.3 solver all four ran through.
 The retention sweep takes one more 25 mV step, down to 25 mV, where every lobe is below
 20 mV. The write bench selects Sparse 1.3 and reltol 1e-4 for itself. It is one cell, so the
 cost is small, and KLU stays for the whole-macro benches.
-Both fixes were rerun on the failing samples: the retention sample at ff, -40 C, seed 21
-now reads 111.6 mV.
+The retention sample at ff, -40 C, seed 21 now reads 111.6 mV. The write bench was rerun
+with `signoff sim signoff/pharam.toml write` over all five corners, both temperatures and
+50 samples each: all 500 samples gave a flip voltage, with the worst mean 238.5 mV (sf,
+-40 C) and the largest sigma 26.0 mV (ss, -40 C).

@@ -18,3 +18,8 @@ The header is now 64 um, in 32 fingers of 2 um, and its gate driver is twice as 
 fourfold gate load. The header bench reads 15.8 mV at tt
 (`signoff sim signoff/pharam.toml header --corner tt`). The wider header adds only its off
 leakage in power-down, which the discharge NMOS sinks many times over.
+
+Over all its corners the header bench reads 10.8 to 19.2 mV, the most at ff, 1.32 V and
+125 C (`signoff sim signoff/pharam.toml header`). In the whole macro the power bench reads
+14.4 mV at tt and 16.9 mV at ff, both at 1.32 V and 27 C, against 20 mV
+(`signoff sim signoff/pharam.toml power`).
