@@ -32,6 +32,12 @@ def read_steps(folder):
         qb_table = read_table(folder / f"retention_qb_{index}.txt")
         lobes, supply = hold.butterfly_lobes(q_table, qb_table, name)
         steps.append((supply, lobes))
+
+        # stop once both lobes have closed
+        # Later steps cannot move the figure. At 25 mV the leakage from the bitlines at vdd
+        # bends the transfer curves by more than the ripple tolerance, so they are not read.
+        if all(square < CLOSING for square in lobes.values()):
+            break
     if len(steps) < 2:
         raise WaveformError(f"{folder}: {len(steps)} supply steps, at least two are needed")
     return steps

@@ -283,3 +283,28 @@ def test_retention_missing_or_garbled_table_fails(tmp_path, monkeypatch, capsys)
     status, figures = run_main(retention, tmp_path, monkeypatch, capsys)
     assert status != 0
     assert figures == {}
+
+
+def write_bent_step(folder, index, supply):
+    """A step whose output rises 10% of the supply against its trend."""
+    bent = lambda x: np.clip(supply * (0.5 - 0.4 * np.sin(3 * np.pi * x / supply)), 0.0, supply)
+    write_hold(folder, bent, bent, vdd=supply, prefix="bent", points=401)
+    for sweep in ("q", "qb"):
+        (folder / f"bent_{sweep}.txt").rename(folder / f"retention_{sweep}_{index}.txt")
+
+
+def test_retention_stops_reading_once_both_lobes_close(tmp_path, monkeypatch, capsys):
+    last = len(SUPPLIES) - 1
+    write_retention(tmp_path)
+    write_bent_step(tmp_path, last, SUPPLIES[last])
+    status, figures = run_main(retention, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["drv_mv"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_retention_bent_step_before_closing_fails(tmp_path, monkeypatch, capsys):
+    write_retention(tmp_path)
+    write_bent_step(tmp_path, 5, SUPPLIES[5])
+    status, figures = run_main(retention, tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
