@@ -27,3 +27,12 @@ The retention sample at ff, -40 C, seed 21 now reads 111.6 mV. The write bench w
 with `signoff sim signoff/pharam.toml write` over all five corners, both temperatures and
 50 samples each: all 500 samples gave a flip voltage, with the worst mean 238.5 mV (sf,
 -40 C) and the largest sigma 26.0 mV (ss, -40 C).
+
+## The 25 mV step
+
+The retention rerun over all corners then failed 24 of 500 samples, all hot or at ff, all at
+the new 25 mV step: "Q sweep: non-monotonic, output rises 1.3 mV", up to 3.4 mV. At 25 mV
+the leakage from the bitlines at vdd bends the transfer curves by more than the 1 mV ripple
+floor. In every one of these samples both lobes were already under 20 mV at 50 mV, so the
+step could not move the figure. The retention code now stops reading steps once both lobes
+have closed, and a bent step before that still fails (tests/test_margins.py).
