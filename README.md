@@ -65,15 +65,53 @@ stopped with the header on, and the data is kept.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/pharam.toml BENCH --corner tt` on the
-schematic with estimated wire loads, at the conditions of its row. The full list of rows,
-corners and their figures is printed by `signoff run signoff/pharam.toml`. Rows that are not
+Every figure below is simulated on the schematic with estimated wire loads, at the
+conditions of its row; nothing is drawn or extracted yet, and no figure comes from a model.
+The checkerboard, hold, ctrl and column figures come from a whole
+`signoff run signoff/pharam.toml`. The rows of the access, write, retention, power, standby,
+rowdec, header and powerdown benches come from `signoff sim signoff/pharam.toml BENCH` over
+all their corners, run again after the header was widened and those benches were changed
+(see `doc/notes/`). A margin row is taken over 50 fixed-seed mismatch samples at each corner
+and temperature; its goal combines the worst mean with the worst sigma. Rows that are not
 met or not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Condition | Limit | Figure | Run |
+|---|---|---|---|---|
+| read_access | 1.08 V, -40 and 125 C, five corners | at most 5 ns | 2.397 ns (ss, -40 C) | access, schematic |
+| read_access_typical | tt, 1.2 V, 27 C | at most 3 ns | 1.433 ns | access, schematic |
+| read_errors | 1.08 V, -40 and 125 C, five corners | 0 | 0 | access, schematic |
+| keeper_held_clock | ff and fs, 1.32 V, 125 C, read of 0 held 1 us | at most 100 mV on Q | 0.029 mV (ff) | access, schematic |
+| hold_snm_mean | 1.08 V, -40 and 125 C, five corners, 50 samples | at least 100 mV | 389.7 mV (ff, 125 C) | hold, schematic |
+| hold_snm_sigma | as above | at most 110 mV | 10.8 mV | hold, schematic |
+| hold mean - 4 sigma | worst mean and worst sigma | at least 100 mV | 346.5 mV | hold, schematic |
+| write_margin_mean | 1.08 V, -40 and 125 C, five corners, 50 samples | at least 100 mV | 238.5 mV (sf, -40 C) | write, schematic |
+| write_margin_sigma | as above | at most 245 mV | 26.0 mV (ss, -40 C) | write, schematic |
+| write mean - 4 sigma | worst mean and worst sigma | at least 100 mV | 134.4 mV | write, schematic |
+| retention_mean | -40 and 125 C, five corners, 50 samples | at most 700 mV | 204.3 mV (ss, -40 C) | retention, schematic |
+| retention_sigma | as above | at most 175 mV | 40.4 mV (fs, 125 C) | retention, schematic |
+| retention mean + 4 sigma | worst mean and worst sigma | at most 700 mV | 365.8 mV | retention, schematic |
+| checkerboard_typical | tt, 1.2 V, 100 MHz | 0 bits wrong | 0 | checkerboard, schematic |
+| checkerboard_0v95_25mhz | 0.95 V, 25 MHz, five corners | 0 bits wrong | 0 | checkerboard, schematic |
+| checkerboard_1v32_100mhz | 1.32 V, 100 MHz, five corners | 0 bits wrong | 0 | checkerboard, schematic |
+| active_power | tt, 1.2 V, 27 C, alternating read and write at 100 MHz | at most 0.3 mW | 0.225 mW | power, schematic |
+| header_drop | tt and ff, 1.32 V, 27 C, 100 MHz | at most 20 mV | 16.9 mV (ff) | power, schematic |
+| standby_leakage | tt, 1.2 V, 27 C | at most 0.5 uA | 0.0063 uA | standby, schematic |
+| standby_leakage_fast_hot | ff, 1.2 V, 125 C | at most 10 uA | 1.20 uA | standby, schematic |
+| rowdec_one_hot | five corners | 0 wrong lines | 0 | rowdec, schematic |
+| ctrl_order | five corners | 0 edges out of order | 0 | ctrl, schematic |
+| ctrl_chain_margin | five corners | at least 30% | 36.5% (ss) | ctrl, schematic |
+| column_errors | five corners | 0 | 0 | column, schematic |
+| column_read_0v95_cold | ss and sf, 0.95 V, -40 C | 0 | 0 | column, schematic |
+| header_write | five corners | 0 bits wrong | 0 | header, schematic |
+| powerdown_cleared | five corners, clock stopped high | at most 50 mV | 0.032 mV (ff) | powerdown, schematic |
+| powerdown_collapse | five corners, 2 us of power-down | at most 200 mV | 1.83 mV (ff) | powerdown, schematic |
+| powerdown_wake | five corners | 0 bits wrong | 0 | powerdown, schematic |
+| model_access_error | 1.08 V, -40 and 125 C | at most 15% | not built, pending | none |
+| selftest_* (7 rows) | self-test and its flow | see the specification | not built, pending | none |
 
-The checkerboard run at 1.2 V and 100 MHz took TIMEPOINTS accepted timepoints and CPU_TIME
-of CPU time on one thread.
+The checkerboard run at 1.2 V and 100 MHz took 8562 accepted timepoints and about 22 minutes
+of CPU time on one thread, in the whole `signoff run`. It runs from the array preset and
+the KLU solver. The whole `signoff run` of every bench took about 64 minutes on 8 cores.
 
 There is no feedback amplifier and no self-biased block in pharam, so no stability or
 start-up row applies.
