@@ -67,13 +67,10 @@ stopped with the header on, and the data is kept.
 
 Every figure below is simulated on the schematic with estimated wire loads, at the
 conditions of its row; nothing is drawn or extracted yet, and no figure comes from a model.
-The checkerboard, hold, ctrl and column figures come from a whole
-`signoff run signoff/pharam.toml`. The rows of the access, write, retention, power, standby,
-rowdec, header and powerdown benches come from `signoff sim signoff/pharam.toml BENCH` over
-all their corners, run again after the header was widened and those benches were changed
-(see `doc/notes/`). A margin row is taken over 50 fixed-seed mismatch samples at each corner
-and temperature; its goal combines the worst mean with the worst sigma. Rows that are not
-met or not built yet are listed in `signoff/pending`.
+All of them come from one whole `signoff run signoff/pharam.toml`, run by `.ci/run` on a
+fresh clone, which ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. A
+margin row is taken over 50 fixed-seed mismatch samples at each corner and temperature; its
+goal combines the worst mean with the worst sigma.
 
 | Row | Condition | Limit | Figure | Run |
 |---|---|---|---|---|
@@ -109,9 +106,10 @@ met or not built yet are listed in `signoff/pending`.
 | model_access_error | 1.08 V, -40 and 125 C | at most 15% | not built, pending | none |
 | selftest_* (7 rows) | self-test and its flow | see the specification | not built, pending | none |
 
-The checkerboard run at 1.2 V and 100 MHz took 8562 accepted timepoints and about 22 minutes
-of CPU time on one thread, in the whole `signoff run`. It runs from the array preset and
-the KLU solver. The whole `signoff run` of every bench took about 64 minutes on 8 cores.
+The checkerboard run at 1.2 V and 100 MHz took 8575 accepted timepoints and 1315 s of
+analysis time on one thread, in that `signoff run`. It runs from the array preset and
+the KLU solver. The whole run of every bench took 3865 s, about 64 minutes, on 8 cores,
+so CI takes more than an hour.
 
 There is no feedback amplifier and no self-biased block in pharam, so no stability or
 start-up row applies.
