@@ -56,8 +56,12 @@ def alternating(pairs=8):
 
 
 def alternating_preset():
-    """The inverse of each written word, so that every write flips all 16 bits."""
-    return [checkerboard_word(address) ^ ALL_ONES for address in range(WORDS)]
+    """The inverse of each written word, so that every write flips all 16 bits.
+
+    alternating() writes the checkerboard word of each address, so this is the same preset
+    as the checkerboard's.
+    """
+    return checkerboard_preset()
 
 
 def standby():
