@@ -6,7 +6,9 @@ plan and the locked rows, and a second set of cases was found later by reading t
 the specification. Each finding below was worked as a concrete case. The table gives the
 failing case, its severity, what was changed, and the row, test or run that shows it. A
 finding whose part is not built yet names the part that will bring its test, and stands in
-``signoff/pending`` until then.
+``signoff/pending`` until then. The figures in the failing cases and in R11's budget are the
+plan's estimates, not simulated; the simulated figures, all from the schematic, are in the
+README's results table with the run that made them.
 
 Plan review
 -----------

@@ -50,18 +50,20 @@ schematic with estimated wire loads. No block is drawn yet.
 
 A rising CLK edge captures A, D, WE and CE in flip-flops and releases the read bitlines,
 which are then held only by their keepers. A delay chain of kit buffers opens the wordline
-window once the address has passed the decoder, with at least 30% margin. On a read, the
-selected RWL rises, a cell holding 1 pulls its read bitline down, and the skewed inverter
-trips about 0.45 V below VDD and turns its keeper off. The output latch is open during the
-window and passes the value to Q. On a write, WEN_DRV pulls one write bitline of every column
-low before WWL rises. The falling CLK edge closes the window, the wordlines fall first, then
-the write drivers let go, and then PRE_B precharges the read bitlines for the next cycle.
+window once the address has passed the decoder, with at least 30% margin (36.5% at ss in
+the `ctrl` bench of the run below, schematic). On a read, the selected RWL rises, a cell
+holding 1 pulls its read bitline down, and the skewed inverter trips about 0.45 V below VDD
+(tt, 1.2 V, from a DC sweep of the sense on the schematic; see `doc/notes/sense-trip.md`)
+and turns its keeper off. The output latch is open during the window and passes the value
+to Q. On a write, WEN_DRV pulls one write bitline of every column low before WWL rises. The
+falling CLK edge closes the window, the wordlines fall first, then the write drivers let
+go, and then PRE_B precharges the read bitlines for the next cycle.
 
 Power-down is entered by raising PD at any time, also with the clock stopped high. The
 header turns off, a small NMOS empties the array rail, and WCLK, RCLK and WEN_DRV are
-cleared without a clock edge. After PD falls, the array rail is back within a few
-nanoseconds, and the first write may follow at the next clock edge. Standby is the clock
-stopped with the header on, and the data is kept.
+cleared without a clock edge. After PD falls, the first write may follow at the next clock
+edge (`powerdown_wake`, 0 bits wrong at all five corners in the run below, schematic).
+Standby is the clock stopped with the header on, and the data is kept.
 
 ## Results
 

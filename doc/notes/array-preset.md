@@ -1,5 +1,8 @@
 # Array start state and solver
 
+Figures: ngspice runs of the power bench deck on the schematic, tt, 1.2 V, one thread, cut to
+40 ns; the CPU times are ngspice's own `rusage`. None is from an extracted layout or the model.
+
 ## What failed
 
 After the step cap of the whole-macro run time note, the typical power run stopped at 1.7 ns

@@ -1,5 +1,8 @@
 # Retention sweep floor and write tolerance
 
+Figures: `signoff sim signoff/pharam.toml write` and `... retention` over all corners, on
+the schematic. None is from an extracted layout or the model.
+
 ## What failed
 
 In the first run over all corners, 8 of the 500 retention samples gave no figure:

@@ -1,5 +1,8 @@
 # Cell margin benches
 
+Figures: the write bench deck on the schematic at tt and 1.08 V, one run without mismatch at
+each ramp. None is from an extracted layout or the model.
+
 The hold, write and retention benches measure the bitcell alone, and their post scripts in
 `pharam/` turn the tables into figures. Two first attempts gave wrong numbers, and they are
 recorded here so that you don't repeat them.
@@ -33,4 +36,5 @@ curves no longer form a butterfly.
 The script now treats a lobe below 20 mV as closing and extends the line through the last two
 steps above that to zero. The square falls linearly with the supply down to about 20 mV, so
 the closing point of a lobe that does close is found within a few millivolts, and a favoured
-lobe lands below the nominal value instead of failing the run. The bench stops at 50 mV.
+lobe lands below the nominal value instead of failing the run. The bench then stopped at
+50 mV; the note on bench limits tells why it now goes down to 25 mV.

@@ -1,5 +1,8 @@
 # Array rail in power-down
 
+Figures: the power-down bench (`signoff sim signoff/pharam.toml powerdown --corner tt`) on
+the schematic. None is from an extracted layout or the model.
+
 ## What failed
 
 With the header PMOS off, VDDAV fell only by the leakage of the 256 cells, about 50 mV a

@@ -1,5 +1,8 @@
 # Array rail droop in a write
 
+Figures: the header and power benches, run as named below, on the schematic. None is from
+an extracted layout or the model.
+
 ## What failed
 
 In the first run over all corners the power bench read a header drop of 43.5 mV at tt and

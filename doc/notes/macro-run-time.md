@@ -1,5 +1,8 @@
 # Whole-macro run time
 
+Figures: CPU times of the stopped typical runs of the checkerboard, access and power-down
+benches on the schematic, read from ngspice. None is from an extracted layout or the model.
+
 ## What failed
 
 The first typical checkerboard, access and power-down runs of the whole macro had used

@@ -1,5 +1,8 @@
 # Decoder bench window at ss
 
+Figures: the rowdec bench, run as named below, on the schematic. None is from an extracted
+layout or the model.
+
 ## What failed
 
 The rowdec bench counted 16 wrong lines at ss, one for each address, and none at the other

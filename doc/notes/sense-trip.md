@@ -1,5 +1,8 @@
 # Read sense trip
 
+Figures: DC sweeps of the sense inverter alone on the schematic, at the corners named; that
+deck is not kept. None is from an extracted layout or the model.
+
 ## What failed
 
 The first skewed sense inverter (PMOS 2 um, NMOS 0.3 um, both 0.13 um long) tripped at
