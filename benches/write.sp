@@ -53,8 +53,11 @@ Spreset_qb target_qb qb preset 0 preset_switch
 set wr_singlescale
 set wr_vecnames
 
+* The 50 ns step cap keeps the solver from a long step into the flip, where two of 100
+* samples stopped with 'timestep too small' without it.
+
 * Q at 1, WBL falls
-tran 10n 20010n
+tran 10n 20010n 0 50n
 wrdata write_q.txt v(q) v(qb) v(wbl) v(wblb)
 
 * QB at 1, WBLB falls
@@ -64,7 +67,7 @@ alter Rwbl_ramp = 1e12
 alter Rwbl_hold = 10
 alter Rwblb_ramp = 10
 alter Rwblb_hold = 1e12
-tran 10n 20010n
+tran 10n 20010n 0 50n
 wrdata write_qb.txt v(q) v(qb) v(wbl) v(wblb)
 .endc
 

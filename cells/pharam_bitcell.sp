@@ -6,8 +6,8 @@ XPD1 Q QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 XPU2 QB Q VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XPU1
 XPD2 QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XPD1
 * write access
-XAX1 WBL WWL Q VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ 1.3x pull-up, writes a 0 over it
-XAX2 WBLB WWL QB VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ as XAX1
+XAX1 WBL WWL Q VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ width of XPD1, shares its diffusion, 2x pull-up
+XAX2 WBLB WWL QB VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XAX1
 * read port
 XRD RS Q VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ read current, 0.6 ns RBL fall
 XRA RBL RWL RS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XRD, stack of two
