@@ -30,7 +30,8 @@ RAIL_WIDTH = 0.30
 # Substrate and well ties are in every cell, on the shared edges
 HAS_TIES = True
 
-# Shapes on the shared edges (rails, ties, edge vias, track ends) reach this far past the box
+# Metal on the shared edges (rails, edge vias, track ends) reaches this far past the box.
+# The substrate tie's pSD reaches 0.18 um past a VSS edge, and the NWell 0.40 um past a VDDA edge.
 EDGE_OVERHANG = 0.15
 
 NAME = "pharam_bitcell"
@@ -89,6 +90,8 @@ def label(cell, layer, text, x, y):
 
 def draw(layout):
     """The bitcell, drawn once into layout (dbu 1 nm)."""
+    if layout.has_cell(NAME):
+        return layout.cell(NAME)
     cell = layout.create_cell(NAME)
     xc = WIDTH / 2
 
