@@ -1,6 +1,7 @@
 # pharam build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
@@ -21,7 +22,12 @@ generate:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+# draw the critical column and its bitcell into build/layout
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/pharam_column.py build/layout
+
+signoff: build layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -22,61 +22,56 @@ Xrow13 WWL13 RWL13 wbl wblb rbl q13 qb13 VDDA VSS pharam_bitcell
 Xrow14 WWL14 RWL14 wbl wblb rbl q14 qb14 VDDA VSS pharam_bitcell
 Xrow15 WWL15 RWL15 wbl wblb rbl q15 qb15 VDDA VSS pharam_bitcell
 
-* bitline wire
-Crbl rbl VSS 6f $ 40 um at 0.15 fF/um
-Cwbl wbl VSS 6f $ 40 um at 0.15 fF/um
-Cwblb wblb VSS 6f $ 40 um at 0.15 fF/um
-
 * precharge RBL
-XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 20 fF to 80% in 0.3 ns, ss -40 C 0.95 V
+XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.475p as=0.475p pd=2.95u ps=2.95u $ 20 fF to 80% in 0.3 ns, ss -40 C 0.95 V
 
 * keeper
 * The keeper current at the sense trip is 1.3 to 2.6 uA over the corners. That is about
 * 40 times the leakage of 15 idle cells at ff 125 C, and under 1/15 of one read stack at
 * sf -40 C 0.95 V.
-XKEEP rbl sense VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long channel sets the weak current
+XKEEP rbl sense VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.1005p as=0.1005p pd=1.34u ps=1.34u $ long channel sets the weak current
 
 * skewed sense
-XSENSEP sense rbl VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ trip 0.45 V below VDD at 1.2 V
-XSENSEN sense rbl VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, only resets in precharge
+XSENSEP sense rbl VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=1.47p as=1.92p pd=4.96u ps=8.56u $ trip 0.45 V below VDD at 1.2 V
+XSENSEN sense rbl VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.1005p as=0.1005p pd=1.34u ps=1.34u $ weak, only resets in precharge
 
 * latch enable
-XLATBP lat_b LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives two gates
-XLATBN lat_b LAT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+XLATBP lat_b LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1425p as=0.2162p pd=1.55u ps=1.45u $ drives two gates
+XLATBN lat_b LAT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.1163p as=0.1081p pd=1.55u ps=1.05u $ minimum
 
 * transparent stage
-XPASSP1 pass_p sense VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ feedback is off, sized for speed
-XPASSP2 hold_b lat_b pass_p VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XPASSN2 hold_b LAT pass_n VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XPASSN1 pass_n sense VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XPASSP1 pass_p sense VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.14p as=0.2162p pd=1.15u ps=1.45u $ feedback is off, sized for speed
+XPASSP2 hold_b lat_b pass_p VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.38p as=0.14p pd=2.55u ps=1.15u
+XPASSN2 hold_b LAT pass_n VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.19p as=0.07p pd=1.75u ps=0.75u
+XPASSN1 pass_n sense VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.07p as=0.1081p pd=0.75u ps=1.05u
 
 * hold stage
-XHOLDP hold hold_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XHOLDN hold hold_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XFBP1 fb_p hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XFBP2 hold_b LAT fb_p VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XFBN2 hold_b lat_b fb_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XFBN1 fb_n hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XHOLDP hold hold_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1425p as=0.08438p pd=1.55u ps=0.95u
+XHOLDN hold hold_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.1163p as=0.07125p pd=1.55u ps=0.95u
+XFBP1 fb_p hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.02625p as=0.08438p pd=0.5u ps=0.95u
+XFBP2 hold_b LAT fb_p VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.1163p as=0.02625p pd=1.55u ps=0.5u
+XFBN2 hold_b lat_b fb_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.1163p as=0.02625p pd=1.55u ps=0.5u
+XFBN1 fb_n hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.02625p as=0.07125p pd=0.5u ps=0.95u
 
 * Q driver
-XQP Q hold_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 10 fF wire and one gate
-XQN Q hold_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2:1 for even edges
+XQP Q hold_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.95p as=0.65p pd=5.9u ps=3.3u $ 10 fF wire and one gate
+XQN Q hold_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.475p as=0.325p pd=3.9u ps=2.3u $ 2:1 for even edges
 
 * write data
-XDBP db D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDBN db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XDBP db D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.285p as=0.285p pd=2.15u ps=2.15u
+XDBN db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1425p as=0.1425p pd=1.55u ps=1.55u
 
 * WBL driver
 * The NAND's own PMOS pair is the bitline pull-up. It is off whenever the stack pulls,
 * so the driver never fights it.
-XWBLN1 wbl WEN_DRV wbl_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ flips the cell within 0.2 ns of WWL
-XWBLN2 wbl_n db VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XWBLP1 wbl WEN_DRV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XWBLP2 wbl db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XWBLN1 wbl WEN_DRV wbl_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.475p as=0.325p pd=2.95u ps=1.65u $ flips the cell within 0.2 ns of WWL
+XWBLN2 wbl_n db VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.325p as=0.475p pd=1.65u ps=2.95u
+XWBLP1 wbl WEN_DRV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.195p as=0.285p pd=1.25u ps=2.15u
+XWBLP2 wbl db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.195p as=0.285p pd=1.25u ps=2.15u
 
 * WBLB driver
-XWBLBN1 wblb WEN_DRV wblb_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XWBLBN2 wblb_n D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XWBLBP1 wblb WEN_DRV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XWBLBP2 wblb D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XWBLBN1 wblb WEN_DRV wblb_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.475p as=0.325p pd=2.95u ps=1.65u
+XWBLBN2 wblb_n D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.325p as=0.475p pd=1.65u ps=2.95u
+XWBLBP1 wblb WEN_DRV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.195p as=0.285p pd=1.25u ps=2.15u
+XWBLBP2 wblb D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.195p as=0.285p pd=1.25u ps=2.15u
 .ends pharam_column
