@@ -395,7 +395,7 @@ def draw_periphery(cell, pitch, lines, tops=(), top_strap=None):
         low = min(ys) - 150 if ys else 0
         high = max(ys) + 150 if ys else y
         if net in ("D", "Q"):
-            low = 0
+            low = -RAIL // 2
         if net in tops:
             high = y
         box(cell, METAL3, x - M3_WIDTH // 2, low, x + M3_WIDTH // 2, high)
