@@ -166,14 +166,55 @@ def wide_space_slack(layout, cell):
     return min(smallest - rule for _, _, rule, smallest, _ in found)
 
 
+def subcircuit_ports(netlist, name):
+    """Port names of one subcircuit in a SPICE netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such netlist")
+    words = None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if words is not None:
+            if fields[:1] != ["+"]:
+                break
+            words += fields[1:]
+        elif len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            words = fields[2:]
+    if words is None:
+        raise LayoutError(f"{path}: no subcircuit {name}")
+    return [word for word in words if "=" not in word]
+
+
+def metal_labels(layout, cell):
+    """Text strings on the metal layers of the top cell."""
+    metals = {LAYERS[name][0] for name in LAYERS if "Metal" in name}
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer in metals:
+            labels.update(shape.text.string for shape in cell.shapes(index).each() if shape.is_text())
+    return labels
+
+
+def check_ports(layout, cell, netlist):
+    """Every port of the extracted subcircuit is labelled on metal in the layout measured."""
+    ports = subcircuit_ports(netlist, cell.name)
+    missing = [port for port in ports if port not in metal_labels(layout, cell)]
+    if missing:
+        raise LayoutError(f"ports of {netlist} without a label in the layout: {' '.join(missing)}")
+    print(f"{len(ports)} ports of {netlist} labelled in {cell.name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?")
+    parser.add_argument("--netlist", help="extracted netlist whose ports the layout must carry")
     args = parser.parse_args(argv)
     try:
         layout, cell = load(args.gds, args.top)
         print(f"reading {args.gds}, cell {cell.name}")
+        if args.netlist:
+            check_ports(layout, cell, args.netlist)
         distance = tie_distance(layout, cell)
         slack = wide_space_slack(layout, cell)
     except LayoutError as error:

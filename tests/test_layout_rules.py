@@ -7,7 +7,7 @@ from pharam import layout_rules
 from pharam.layout_rules import LAYERS, LayoutError
 
 
-def make_layout(shapes, tmp_path, name="case.gds"):
+def make_layout(shapes, tmp_path, name="case.gds", labels=()):
     """GDS of one cell with rectangles given as (layer, x1, y1, x2, y2) in um."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -15,6 +15,9 @@ def make_layout(shapes, tmp_path, name="case.gds"):
     for layer, *box in shapes:
         index = layout.layer(*LAYERS[layer])
         cell.shapes(index).insert(db.DBox(*box))
+    text = layout.layer(8, 25)
+    for label in labels:
+        cell.shapes(text).insert(db.DText(label, 0.1, 0.1))
     path = tmp_path / name
     layout.write(str(path))
     return path
@@ -180,3 +183,44 @@ def test_main_prints_both_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "tie_distance_um = 3.000" in out
     assert "wide_space_slack_um = 0.080" in out
+
+
+# ports of the extracted netlist
+
+NETLIST = """* case, extracted
+.subckt other A B
+.ends
+.subckt case VDD VSS
++ D Q
+X0 D Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+def test_netlist_ports_labelled(tmp_path, capsys):
+    shapes = tie(0, 0) + n_plus(3.0, 0.0) + line_pair("Metal1", 0.4, 0.3, 2.0)
+    path = make_layout(shapes, tmp_path, labels=("VDD", "VSS", "D", "Q"))
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(NETLIST)
+    assert layout_rules.main([str(path), "case", "--netlist", str(netlist)]) == 0
+    assert "4 ports" in capsys.readouterr().out
+
+
+def test_unlabelled_port_fails(tmp_path, capsys):
+    path = make_layout(tie(0, 0) + n_plus(3.0, 0.0), tmp_path, labels=("VDD", "VSS", "D"))
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(NETLIST)
+    assert layout_rules.main([str(path), "case", "--netlist", str(netlist)]) == 1
+    assert "without a label in the layout: Q" in capsys.readouterr().err
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(NETLIST.replace("case", "renamed"))
+    with pytest.raises(LayoutError, match="no subcircuit case"):
+        layout_rules.subcircuit_ports(netlist, "case")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no such netlist"):
+        layout_rules.subcircuit_ports(tmp_path / "absent.spice", "case")
