@@ -10,11 +10,13 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# estimated wire loads until the blocks are drawn: Metal2 at about 0.15 fF/um
+# estimated wire loads outside the drawn columns: Metal2 at about 0.15 fF/um
+# The wordlines and the controls across the columns are in each column's extraction, so
+# only the run from the driving block to the first column is estimated here.
 WIRE_FF_PER_UM = 0.15
-WORDLINE_UM = 40        # 16 column pitches of about 2.5 um
-CONTROL_UM = 40         # PRE_B, LAT and WEN_DRV cross all 16 columns
-DATA_UM = 30            # ctrl flip-flop to its column, on average
+WORDLINE_UM = 5         # rowdec driver to the first column
+CONTROL_UM = 10         # ctrl to the first column, PRE_B, LAT and WEN_DRV
+DATA_UM = 30            # ctrl flip-flop to its column's D pin, on average
 ADDRESS_UM = 10         # ctrl to rowdec
 RAIL_OHM = 1.0          # each rail from its pin to the blocks
 
@@ -60,10 +62,10 @@ def netlist():
     for bit in range(BITS):
         out += wrap(f"Xcol{bit} {bus('wwl', WORDS)} {bus('rwl', WORDS)} pre_b wen_drv dq{bit} lat"
                     f" Q{bit} vdd_i vddav vss_i pharam_column")
-    out += ["", f"* wordlines, {WORDLINE_UM} um each"]
+    out += ["", f"* wordlines to the first column, {WORDLINE_UM} um each"]
     out += [wire(f"wwl{row}", f"wwl{row}", WORDLINE_UM) for row in range(WORDS)]
     out += [wire(f"rwl{row}", f"rwl{row}", WORDLINE_UM) for row in range(WORDS)]
-    out += ["", f"* controls across the columns, {CONTROL_UM} um each"]
+    out += ["", f"* controls to the columns, {CONTROL_UM} um each"]
     out += [wire(net, net, CONTROL_UM) for net in ("pre_b", "lat", "wen_drv")]
     out += ["", f"* data to the columns, {DATA_UM} um each; address to the decoder, {ADDRESS_UM} um"]
     out += [wire(f"dq{bit}", f"dq{bit}", DATA_UM) for bit in range(BITS)]
