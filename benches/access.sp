@@ -18,37 +18,112 @@ Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd1
 
 .control
 save v(clk) v(q0) v(q15)
-tran 10p $&tstop 0 200p
+* The stimulus corners are breakpoints, and the truncation error control shortens the step
+* on every edge after them, so a 1 ns cap only bounds the idle part of each cycle.
+tran 10p $&tstop 0 1n
 
-* access, slowest of four edges
-* Word 15 (zeros) is read at the third edge and word 14 (ones) at the fourth. Every other
-* word holds ones, so the read of 0 has 15 leaking cells on its bitline.
+* list the reads
+* Word 15 (zeros) is read at the third and sixth edges, word 14 (ones) at the fourth and
+* fifth. Every other word holds ones, so a read of 0 has 15 leaking cells on its bitline.
+compose edges values 3 4 5 6
+compose expect values 0 1 1 0
+compose previous values 1 0 1 1
 let half = vdd / 2
-let edge0 = 3 * period
-let edge1 = 4 * period
-meas tran read0_bit0 trig v(clk) val=$&half rise=3 targ v(q0) val=$&half fall=1 td=$&edge0
-meas tran read0_bit15 trig v(clk) val=$&half rise=3 targ v(q15) val=$&half fall=1 td=$&edge0
-meas tran read1_bit0 trig v(clk) val=$&half rise=4 targ v(q0) val=$&half rise=1 td=$&edge1
-meas tran read1_bit15 trig v(clk) val=$&half rise=4 targ v(q15) val=$&half rise=1 td=$&edge1
-let access_ns = 1e9 * max(max(read0_bit0, read0_bit15), max(read1_bit0, read1_bit15))
+let high = 0.9 * vdd
+let low = 0.1 * vdd
+let failed = 0
+let wrong = 0
+let access = 0
+let hold = 1
+
+* time every read of bits 0 and 15
+* Access is clock to Q at 50%, and output hold is clock to the first 10% move of Q. On the
+* second read of 1, Q dips while LAT is open ahead of RBL, so its access is timed at the
+* rise after the dip, and a dip that stays above 50% (or 90%) costs no access (or hold).
+foreach bit 0 15
+  let k = 0
+  while k < 4
+    let edge = edges[k]
+    let want = expect[k]
+    let before = previous[k]
+    let from = edge * period
+    let upto = from + period / 2
+    let late = from + 0.9 * period
+
+    let t_clk = -1
+    let dip = -1
+    let level = -1
+    meas tran t_clk when v(clk)=$&half rise=$&edge
+    meas tran dip min v(q$bit) from=$&from to=$&upto
+    meas tran level find v(q$bit) at=$&late
+    if t_clk < 0 or dip < -0.5 or level < -0.5
+      let failed = failed + 1
+    end
+    if (want eq 1 and level < 0.8 * vdd) or (want eq 0 and level > 0.2 * vdd)
+      let wrong = wrong + 1
+    end
+
+    * first move of Q
+    let t_move = -1
+    if k eq 0
+      let t_move = 0
+      meas tran t_move when v(q$bit)=$&high fall=1 td=$&from
+    end
+    if k eq 1
+      let t_move = 0
+      meas tran t_move when v(q$bit)=$&low rise=1 td=$&from
+    end
+    if k eq 2 and dip < high
+      let t_move = 0
+      meas tran t_move when v(q$bit)=$&high fall=1 td=$&from
+    end
+    if k eq 3
+      let t_move = 0
+      meas tran t_move when v(q$bit)=$&high fall=1 td=$&from
+    end
+    if t_move eq 0
+      let failed = failed + 1
+    end
+    if t_move > 0
+      let hold = min(hold, t_move - t_clk)
+    end
+
+    * data out
+    let t_data = -1
+    if want eq 0
+      let t_data = 0
+      meas tran t_data when v(q$bit)=$&half fall=1 td=$&from
+    end
+    if want eq 1 and before eq 0
+      let t_data = 0
+      meas tran t_data when v(q$bit)=$&half rise=1 td=$&from
+    end
+    if want eq 1 and before eq 1 and dip < half
+      let t_data = 0
+      meas tran t_data when v(q$bit)=$&half rise=1 td=$&from
+    end
+    if t_data eq 0
+      let failed = failed + 1
+    end
+    if t_data > 0
+      let access = max(access, t_data - t_clk)
+    end
+    let k = k + 1
+  end
+end
+
+* fail the figures with any failed measure
+let read_errors = wrong + failed
+let access_ns = 1e9 * access
+let q_hold_ns = 1e9 * hold
+if failed > 0
+  let access_ns = 1e3
+  let q_hold_ns = -1
+end
+echo "failed_measures = $&failed"
 echo "access_ns = $&access_ns"
-
-* levels before each next edge
-let late0 = 3.9 * period
-let late1 = 4.9 * period
-meas tran q0_read0 find v(q0) at=$&late0
-meas tran q15_read0 find v(q15) at=$&late0
-meas tran q0_read1 find v(q0) at=$&late1
-meas tran q15_read1 find v(q15) at=$&late1
-let wrong = (q0_read0 gt 0.2 * vdd) + (q15_read0 gt 0.2 * vdd) + (q0_read1 lt 0.8 * vdd) + (q15_read1 lt 0.8 * vdd)
-echo "read_errors = $&wrong"
-
-* clock held high for 1 us on a read of 0
-let hold_from = 5.5 * period
-let hold_to = 5.5 * period + 1u
-meas tran hold0 max v(q0) from=$&hold_from to=$&hold_to
-meas tran hold15 max v(q15) from=$&hold_from to=$&hold_to
-let held_q_max_mv = 1e3 * max(hold0, hold15)
-echo "held_q_max_mv = $&held_q_max_mv"
+echo "q_hold_ns = $&q_hold_ns"
+echo "read_errors = $&read_errors"
+rusage time trantime accept traniter
 .endc
 .end

@@ -77,13 +77,26 @@ def standby_preset():
 def access():
     """Reads of 1 and 0 in the last word and bit, the 0 with the other 15 rows holding 1.
 
-    The array is preset by the bench: every word holds all ones except word 15. The last
-    read of 0 holds the clock high for 1 us, so the keeper must hold RBL against the
-    leakage of the 15 cells holding 1 and of the selected cell's own read stack.
+    The array is preset by the bench: every word holds all ones except word 15. Word 14 is
+    read twice in a row, because Q dips on a read of 1 that follows a read of 1 and the
+    bench times the output hold and the access on that read too.
     """
     return [Cycle("idle"),
             Cycle("read", 14, ALL_ONES),
             Cycle("read", 15, 0),
+            Cycle("read", 14, ALL_ONES),
+            Cycle("read", 14, ALL_ONES),
+            Cycle("read", 15, 0),
+            Cycle("idle")]
+
+
+def keeper():
+    """A read of 1, then a read of 0 with the clock held high for 1 us.
+
+    With the access preset, the keeper must hold RBL against the leakage of the 15 cells
+    holding 1 and of the selected cell's own read stack for the whole hold.
+    """
+    return [Cycle("idle"),
             Cycle("read", 14, ALL_ONES),
             Cycle("read", 15, 0, hold=1e-6),
             Cycle("idle")]

@@ -123,6 +123,7 @@ def main(folder="benches/stimulus"):
     preset("standby", pattern.standby_preset(), folder)
     write("access", pattern.access(), folder)
     preset("access", pattern.access_preset(), folder)
+    write("keeper", pattern.keeper(), folder)
 
 
 if __name__ == "__main__":
