@@ -416,6 +416,7 @@ end
 
 * count failed measures as errors, and fail the timing figures with them
 let order = order + failed
+let wrong = wrong + failed
 if failed > 0
   let clk_rwl = 1
   let margin = -100
