@@ -77,7 +77,9 @@ Xq_gate q_gate q vdd 0 sg13g2_dlygate4sd3_1
 save v(q) v(lat) v(wwl0) v(wwl15) v(rwl0) v(rwl15) v(xcol.rbl)
 save v(xcol.q0) v(xcol.qb0) v(xcol.q15) v(xcol.qb15) v(xcol.q1) v(xcol.q7) v(xcol.q14)
 echo "column: 8 cycles, the last one 1 us long"
-tran 10p 1090n 0 50p
+* Only leakage moves RBL through the last 1 us, so the step may grow to 1 ns. The
+* truncation error control still shortens it on every edge.
+tran 10p 1090n 0 1n
 
 * Every measure starts at -1, so one that fails is caught as an error below.
 let half = vdd / 2
@@ -195,5 +197,6 @@ echo "q_fall_ns = $&q_fall_ns"
 echo "write_ns = $&write_ns"
 echo "held_rbl_min_mv = $&held_rbl_min_mv"
 echo "q_dip_mv = $&q_dip_mv"
+rusage time trantime accept traniter
 .endc
 .end
