@@ -26,3 +26,9 @@ Over all its corners the header bench reads 10.8 to 19.2 mV, the most at ff, 1.3
 125 C (`signoff sim signoff/pharam.toml header`). In the whole macro the power bench reads
 14.4 mV at tt and 16.9 mV at ff, both at 1.32 V and 27 C, against 20 mV
 (`signoff sim signoff/pharam.toml power`).
+
+With the write access devices at 0.30 um (see the note on write access width) the power
+bench reads 16.27 mV at tt and 17.34 mV at ff, both at 1.32 V and 27 C
+(`signoff sim signoff/pharam.toml power`). The old deck of the power bench, with its finer
+step cap, reads the same 16.27 mV at tt, so the rise comes from the stronger write and not
+from the bench.

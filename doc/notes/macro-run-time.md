@@ -19,7 +19,7 @@ timepoint for the whole macro.
 ## Fix
 
 Every whole-macro bench now gives `tran` a maximum step of its own. It is a fiftieth of the
-clock period for the checkerboard, 200 ps for access, 100 ps for power and 1 ns for the
-standby and power-down holds. The edges are still resolved, because the PWL corners of the
+clock period for the checkerboard, and the note on bench CPU time gives the caps of the
+other benches. The edges are still resolved, because the PWL corners of the
 stimulus are breakpoints and the truncation error control shortens the step while nodes
 move.
