@@ -135,3 +135,73 @@ Second review
        low and then high within that pause.
      - Self-test bench cases with TEST_RESUME held high from the start and after the first
        pause. The self-test is not built yet (pending).
+
+Review of the first landing
+---------------------------
+
+The whole macro as it first landed was read as a design review would read it: the
+netlists, the benches, the waveforms of a fresh-clone sign-off run and a few short runs of
+single blocks. The figures in the failing cases come from those runs, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - L1
+     - The fresh-clone sign-off used 374 CPU minutes, about 190 minutes on a 2-core CI
+       machine against a 120-minute limit, before the drawn column, the model and the flow.
+     - Serious
+     - The keeper hold has a short bench of its own, every step cap is set where the edges
+       need it, the checkerboard runs at reltol 2e-3, the operating point of the whole macro
+       skips its plain Newton attempt, and ``.ci/run`` prints the CPU minutes of the run. The attempts and their figures are in
+       ``doc/notes/ci-cpu-budget.md``.
+     - The CPU minutes that ``.ci/run`` prints, against 250. The budget is not met yet and
+       stands in ``signoff/pending`` as ``ci_cpu_budget``.
+   * - L2
+     - A CLK edge up to 150 ps after PD falls was lost at ss, -40 C, 1.08 V, because the CE
+       flip-flop was still in reset recovery.
+     - Serious
+     - A power-down recovery time of 1 ns from PD falling to the next rising CLK edge is
+       specified. The edge is lost at 0.1 ns and kept at 0.3 ns at ss, -40 C, 1.08 V, and
+       VDDAV reaches 90% of VDDA within 0.37 ns at every corner, so the circuit is unchanged.
+     - The wake bench, whose first edge writes exactly 1 ns after PD falls: rows
+       ``wake_recovery`` and ``wake_recovery_1v08``.
+   * - L3
+     - Q fell to 0 for 0.33 ns on a read of 1 that followed a read of 1, because LAT opens
+       while RBL is still precharged.
+     - Minor
+     - Q is specified with an output hold time instead of being kept still, because a later
+       LAT would add the slowest bitline fall to every access. The access bench reads word
+       14 twice in a row and prints CLK to the first change of Q.
+     - ``output_hold`` at every corner and ``output_hold_fast`` (ff, 1.32 V, -40 C), at least
+       0.2 ns, and ``read_errors`` on the repeated read.
+   * - L4
+     - The standby array figure counted only the VDDA pin, while the cells' leakage from the
+       bitlines is drawn from VDD.
+     - Minor
+     - The standby figure is the whole macro's current, VDD and VDDA together, and both pin
+       currents are printed.
+     - ``standby_leakage`` and ``standby_leakage_fast_hot``.
+   * - L5
+     - The one-hot check of the wordlines under the real control timing was held by no row.
+     - Minor
+     - A row on the ctrl bench's wrong lines.
+     - ``ctrl_one_hot`` at every corner.
+   * - L6
+     - The power-down wake check read two bits, so a cell that powers up at 0 passed
+       without a write.
+     - Minor
+     - After the wake, two words of opposite data are written and all 32 bits are read.
+     - ``powerdown_wake`` at every corner.
+   * - L7
+     - No input setup or hold time was simulated, though the flow's port constraints and
+       the datasheet need them.
+     - Minor
+     - Not built yet. It comes with the self-test flow, which needs the figures.
+     - Setup and hold of A, D, WE and CE against CLK on the control block at the slowest and
+       fastest corners (pending with the self-test flow).
