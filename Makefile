@@ -40,7 +40,7 @@ pending:
 test: build unit signoff pending
 
 # typical checkerboard and its table
-typical: build
+typical: build layout
 	signoff sim signoff/pharam.toml checkerboard --corner tt
 	@cat build/signoff/pharam.sim.checkerboard/spec/table.md
 
