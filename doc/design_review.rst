@@ -168,7 +168,8 @@ single blocks. The figures in the failing cases come from those runs, on the sch
      - Serious
      - A power-down recovery time of 1 ns from PD falling to the next rising CLK edge is
        specified. The edge is lost at 0.1 ns and kept at 0.3 ns at ss, -40 C, 1.08 V, and
-       VDDAV reaches 90% of VDDA within 0.37 ns at every corner, so the circuit is unchanged.
+       VDDAV reaches 90% of VDDA within 0.43 ns at every corner of the wake bench (extracted
+       column), so the circuit is unchanged.
      - The wake bench, whose first edge writes exactly 1 ns after PD falls: rows
        ``wake_recovery`` and ``wake_recovery_1v08``.
    * - L3

@@ -7,8 +7,10 @@ decoupled two-transistor read port, so a read never disturbs the latch. The read
 single-ended, precharged, held by a keeper and sensed by a skewed inverter. A PMOS header
 cuts the array supply in power-down, and the data is lost.
 
-This release is the first transistor-level cut of the whole macro, simulated as a
-schematic with estimated wire loads. No block is drawn yet.
+The critical column (16 cells, precharge, keeper, sense, output latch, Q driver and write
+driver) is drawn in a klayout.db script, clean in the kit's DRC and in LVS, and every
+whole-macro bench simulates its capacitance-only extraction in all 16 columns. The control
+block, the decoder and the header are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -40,8 +42,8 @@ schematic with estimated wire loads. No block is drawn yet.
 | WE | in | Write when high, read when low, sampled at the rising edge. |
 | A[3:0] | in | Word address, sampled at the rising edge. |
 | D[15:0] | in | Write data, sampled at the rising edge. |
-| Q[15:0] | out | Read data, valid one access time after the edge of a read and held until the next read. |
-| PD | in | Power-down, level sensitive. High turns the header off and clears the wordlines and write drivers at once. |
+| Q[15:0] | out | Read data, valid t_ACC after the edge of a read and held until t_OH after the edge of the next read. |
+| PD | in | Power-down, level sensitive. High turns the header off and clears the wordlines and write drivers at once. The next CLK edge must come at least t_PDR after PD falls. |
 | VDD | supply | Periphery, 0.95 to 1.32 V. |
 | VDDA | supply | Array, through the header. Equal to VDD in use and never above it. |
 | VSS | supply | Ground. |
@@ -61,80 +63,140 @@ go, and then PRE_B precharges the read bitlines for the next cycle.
 
 Power-down is entered by raising PD at any time, also with the clock stopped high. The
 header turns off, a small NMOS empties the array rail, and WCLK, RCLK and WEN_DRV are
-cleared without a clock edge. After PD falls, the first write may follow at the next clock
-edge (`powerdown_wake`, 0 bits wrong at all five corners in the run below, schematic).
-Standby is the clock stopped with the header on, and the data is kept.
+cleared without a clock edge. You must leave the power-down recovery time from PD falling
+to the next rising CLK edge. An edge that comes sooner can be ignored, because the CE
+flip-flop is still leaving its reset, and the access is then lost without a sign. The array
+rail is back within 0.43 ns of PD falling at every corner of the run below, well inside
+the recovery time (`wake` bench, extracted column, see `doc/notes/wake-recovery.md`). Standby is the clock stopped with the
+header on, and the data is kept.
+
+Q changes only on a read. It holds the data of the last read until the output hold time
+after the next rising edge, and on every read it may move before it settles at the new data,
+also when the data does not change, because the latch opens while the read bitline is still
+precharged (see `doc/notes/output-hold.md`). A flip-flop that samples Q at the next edge must
+have a hold time below the output hold time.
+
+## Timing
+
+All times are at the macro pins, at 50% of VDD.
+
+| Parameter | Symbol | Min | Max | Condition | Run |
+|---|---|---|---|---|---|
+| Read access, CLK to Q | t_ACC | | 2.832 ns | 1.08 V, -40 and 125 C, five corners | access, extracted column |
+| Output hold, CLK to the first change of Q | t_OH | 0.805 ns | | every corner, 1.08 V, and ff at 1.32 V, -40 C | access, extracted column |
+| Power-down recovery, PD fall to CLK rise | t_PDR | 1 ns | | every corner | wake, extracted column |
+| Array rail wake, PD fall to VDDAV at 90% | | | 0.43 ns | the rows of the wake bench | wake, extracted column |
+
+The input setup and hold times of A, D, WE and CE are not characterised yet. Every bench
+changes them half a clock period away from the capturing edge.
+
+## Layout
+
+The column is 2.90 um wide, the pitch of the bitcell, and 89.54 um tall between rail centres:
+16 bitcells of 2.90 um by 3.53 um above eight rows of periphery, 33.06 um tall. The bitcell is
+drawn once and placed 16 times, odd rows mirrored so that neighbouring rows share their rails
+and contacts. Every cell has its own substrate and well ties. `layout/pharam_bitcell.py` draws
+the cell and `layout/pharam_column.py` the column, both into `build/layout/`, and
+`doc/pharam_column.png` shows the column lying on its side, with the periphery at the left.
+
+![pharam column](doc/pharam_column.png)
+
+`pharam/layout_rules.py` measures two of the kit's rules on the drawn column, and the
+configuration `signoff/pharam_column.toml` holds its figures as rows: the farthest N+ from a
+substrate tie is 2.559 um (LU.b, at most 20 um), and the smallest space beside a wide line
+is 0.480 um more than its rule (M1.e, M1.f, Mn.e, Mn.f and TM2.bR).
 
 ## Results
 
-Every figure below is simulated on the schematic with estimated wire loads, at the
-conditions of its row; nothing is drawn or extracted yet, and no figure comes from a model.
-All of them come from one whole `signoff run signoff/pharam.toml`, run by `.ci/run` on a
-fresh clone, which ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. A
-margin row is taken over 50 fixed-seed mismatch samples at each corner and temperature; its
-goal combines the worst mean with the worst sigma.
+Every figure below comes from one whole `make test`, run by `.ci/run` on a fresh clone with
+an empty HOME, of the code of this release (its documents were written after the run). It
+ended SIGNOFF OPEN on `signoff/pharam.toml`, with only the rows of `signoff/pending` failing,
+and SIGNOFF PASS on `signoff/pharam_column.toml`. The last column says what was simulated.
+"Extracted column" means the drawn column's capacitance-only extraction in all 16 columns,
+with the control block, the decoder and the header as schematics. The cell benches use the
+schematic bitcell with the junction areas of the drawn diffusion
+(`doc/notes/extracted-bitcell-margins.md` tells why). Note that signoff's own row lines say
+"on the schematic" for every row of a configuration of kind models, and its notes list the
+blocks that stayed schematic. A margin row is taken over 50 fixed-seed mismatch samples at
+each corner and temperature, and its goal combines the worst mean with the worst sigma. No
+figure comes from a model.
 
-| Row | Condition | Limit | Figure | Run |
+| Row | Condition | Limit | Figure | Bench, netlist |
 |---|---|---|---|---|
-| read_access | 1.08 V, -40 and 125 C, five corners | at most 5 ns | 2.397 ns (ss, -40 C) | access, schematic |
-| read_access_typical | tt, 1.2 V, 27 C | at most 3 ns | 1.433 ns | access, schematic |
-| read_errors | 1.08 V, -40 and 125 C, five corners | 0 | 0 | access, schematic |
-| keeper_held_clock | ff and fs, 1.32 V, 125 C, read of 0 held 1 us | at most 100 mV on Q | 0.029 mV (ff) | access, schematic |
-| hold_snm_mean | 1.08 V, -40 and 125 C, five corners, 50 samples | at least 100 mV | 389.7 mV (ff, 125 C) | hold, schematic |
-| hold_snm_sigma | as above | at most 110 mV | 10.8 mV | hold, schematic |
-| hold mean - 4 sigma | worst mean and worst sigma | at least 100 mV | 346.5 mV | hold, schematic |
-| write_margin_mean | 1.08 V, -40 and 125 C, five corners, 50 samples | at least 100 mV | 238.5 mV (sf, -40 C) | write, schematic |
-| write_margin_sigma | as above | at most 245 mV | 26.0 mV (ss, -40 C) | write, schematic |
-| write mean - 4 sigma | worst mean and worst sigma | at least 100 mV | 134.4 mV | write, schematic |
-| retention_mean | -40 and 125 C, five corners, 50 samples | at most 700 mV | 204.3 mV (ss, -40 C) | retention, schematic |
-| retention_sigma | as above | at most 175 mV | 40.4 mV (fs, 125 C) | retention, schematic |
-| retention mean + 4 sigma | worst mean and worst sigma | at most 700 mV | 365.8 mV | retention, schematic |
-| checkerboard_typical | tt, 1.2 V, 100 MHz | 0 bits wrong | 0 | checkerboard, schematic |
-| checkerboard_0v95_25mhz | 0.95 V, 25 MHz, five corners | 0 bits wrong | 0 | checkerboard, schematic |
-| checkerboard_1v32_100mhz | 1.32 V, 100 MHz, five corners | 0 bits wrong | 0 | checkerboard, schematic |
-| active_power | tt, 1.2 V, 27 C, alternating read and write at 100 MHz | at most 0.3 mW | 0.225 mW | power, schematic |
-| header_drop | tt and ff, 1.32 V, 27 C, 100 MHz | at most 20 mV | 16.9 mV (ff) | power, schematic |
-| standby_leakage | tt, 1.2 V, 27 C | at most 0.5 uA | 0.0063 uA | standby, schematic |
-| standby_leakage_fast_hot | ff, 1.2 V, 125 C | at most 10 uA | 1.20 uA | standby, schematic |
+| read_access | 1.08 V, -40 and 125 C, five corners | at most 5 ns | 2.832 ns (ss, -40 C) | access, extracted column |
+| read_access_typical (stretch) | tt, 1.2 V, 27 C | at most 3 ns | 1.652 ns | access, extracted column |
+| read_errors | 1.08 V, -40 and 125 C, five corners | 0 | 0 | access, extracted column |
+| output_hold | 1.08 V, -40 and 125 C, five corners | at least 0.2 ns | 1.217 ns (ff, 125 C) | access, extracted column |
+| output_hold_fast | ff, 1.32 V, -40 C | at least 0.2 ns | 0.805 ns | access, extracted column |
+| keeper_held_clock | ff and fs, 1.32 V, 125 C, read of 0 held 1 us | at most 100 mV on Q | 0.032 mV (ff) | keeper, extracted column |
+| hold_snm_mean | 1.08 V, -40 and 125 C, five corners, 50 samples | at least 100 mV | 389.7 mV (ff, 125 C) | hold, schematic cell, drawn junctions |
+| hold_snm_sigma | as above | at most 110 mV | 10.8 mV (fs, -40 C) | hold, schematic cell, drawn junctions |
+| hold mean - 4 sigma | worst mean and worst sigma | at least 100 mV | 346.5 mV | hold, schematic cell, drawn junctions |
+| write_margin_mean | 1.08 V, -40 and 125 C, five corners, 50 samples | at least 100 mV | 275.3 mV (sf, -40 C) | write, schematic cell, drawn junctions |
+| write_margin_sigma | as above | at most 245 mV | 22.0 mV (ss, -40 C) | write, schematic cell, drawn junctions |
+| write mean - 4 sigma | worst mean and worst sigma | at least 100 mV | 187.2 mV | write, schematic cell, drawn junctions |
+| retention_mean | -40 and 125 C, five corners, 50 samples | at most 700 mV | 204.6 mV (ss, -40 C) | retention, schematic cell, drawn junctions |
+| retention_sigma | as above | at most 175 mV | 43.6 mV (fs, -40 C) | retention, schematic cell, drawn junctions |
+| retention mean + 4 sigma | worst mean and worst sigma | at most 700 mV | 378.9 mV | retention, schematic cell, drawn junctions |
+| checkerboard_typical | tt, 1.2 V, 100 MHz | 0 bits wrong | 0 | checkerboard, extracted column |
+| checkerboard_0v95_25mhz | 0.95 V, 25 MHz, five corners | 0 bits wrong | 0 | checkerboard, extracted column |
+| checkerboard_1v32_100mhz | 1.32 V, 100 MHz, five corners | 0 bits wrong | 0 | checkerboard, extracted column |
+| active_power | tt, 1.2 V, 27 C, alternating read and write at 100 MHz | at most 0.3 mW | 0.274 mW | power, extracted column |
+| header_drop | tt and ff, 1.32 V, 27 C, 100 MHz | at most 20 mV | 18.8 mV (tt) | power, extracted column |
+| standby_leakage | tt, 1.2 V, 27 C, whole macro | at most 0.5 uA | 0.039 uA | standby, extracted column |
+| standby_leakage_fast_hot (stretch) | ff, 1.2 V, 125 C, whole macro | at most 10 uA | 6.53 uA | standby, extracted column |
 | rowdec_one_hot | five corners | 0 wrong lines | 0 | rowdec, schematic |
+| rowdec_one_hot_0v95_cold | ss and sf, 0.95 V, -40 C | 0 wrong lines | 0 | rowdec, schematic |
+| ctrl_one_hot | five corners, the control block's own timing | 0 wrong lines | 0 | ctrl, schematic |
 | ctrl_order | five corners | 0 edges out of order | 0 | ctrl, schematic |
 | ctrl_chain_margin | five corners | at least 30% | 36.5% (ss) | ctrl, schematic |
-| column_errors | five corners | 0 | 0 | column, schematic |
-| column_read_0v95_cold | ss and sf, 0.95 V, -40 C | 0 | 0 | column, schematic |
+| column_errors | five corners | 0 | 0 | column, extracted column |
+| column_read_0v95_cold | ss and sf, 0.95 V, -40 C | 0 | 0 | column, extracted column |
 | header_write | five corners | 0 bits wrong | 0 | header, schematic |
-| powerdown_cleared | five corners, clock stopped high | at most 50 mV | 0.032 mV (ff) | powerdown, schematic |
-| powerdown_collapse | five corners, 2 us of power-down | at most 200 mV | 1.83 mV (ff) | powerdown, schematic |
-| powerdown_wake | five corners | 0 bits wrong | 0 | powerdown, schematic |
+| powerdown_cleared | five corners, clock stopped high | at most 50 mV | 0.056 mV (ff) | powerdown, extracted column |
+| powerdown_collapse | five corners, 2 us of power-down | at most 200 mV | 1.89 mV (ff) | powerdown, extracted column |
+| powerdown_wake | five corners, two words of opposite data | 0 bits wrong | 0 | powerdown, extracted column |
+| wake_recovery | tt and ff, first write 1 ns after PD falls | 0 bits wrong | 0 | wake, extracted column |
+| wake_recovery_1v08 | ss, sf and fs, 1.08 V, -40 and 125 C | 0 bits wrong | 0 | wake, extracted column |
+| column_errors (drawn column alone) | tt, ss and ff | 0 | 0 | column, extracted column (`pharam_column.toml`) |
+| tie_distance | drawn column | at most 20 um (LU.b) | 2.559 um | rules script on the GDS |
+| wide_line_space | drawn column | space at least its rule | 0.480 um over the rule (M1.e) | rules script on the GDS |
+| DRC, LVS | bitcell and column | 0 errors, match | 0 errors, match | `pharam_column.toml` |
 | model_access_error | 1.08 V, -40 and 125 C | at most 15% | not built, pending | none |
 | selftest_* (7 rows) | self-test and its flow | see the specification | not built, pending | none |
 
-The checkerboard run at 1.2 V and 100 MHz took 8575 accepted timepoints and 1315 s of
-analysis time on one thread, in that `signoff run`. It runs from the array preset and
-the KLU solver. The whole run of every bench took 3865 s, about 64 minutes, on 8 cores,
-so CI takes more than an hour.
+The whole run took 3131 s of wall time and 371.6 CPU minutes on 8 cores, against a budget of
+250 CPU minutes, so the budget is not met (see `doc/notes/ci-cpu-budget.md`). The eleven
+checkerboard runs took 206.5 of those minutes, about 19 each on one thread, and the twelve
+access runs 46.9. The planted layout fault (the keeper's gate joined to RBL) was caught by
+LVS in the same run.
 
 There is no feedback amplifier and no self-biased block in pharam, so no stability or
 start-up row applies.
 
 ## Not built yet
 
-The model, the March C- self-test with its OpenROAD flow, the drawn and extracted column and
-the planted faults are not built yet. Each one stands in `signoff/pending` with the rows that
-wait for it. Until the column is drawn, every row is judged on the schematic.
+The model, the March C- self-test with its OpenROAD flow, the input setup and hold times, and
+the planted faults in the circuits and the logic are not built yet. Each one stands in
+`signoff/pending` with the rows that wait for it. The whole run is also above its CPU budget
+of 250 minutes, and that stands in `signoff/pending` too (`doc/notes/ci-cpu-budget.md` has
+the attempts).
 
 ## Building and checking
 
-You need make, Python 3 with numpy and pytest, ngspice, the IHP SG13G2 PDK under PDK_ROOT,
-and `signoff`, the sign-off command that this project needs. Only a last line of
+You need make, Python 3 with numpy, pytest and the klayout module, ngspice, the IHP SG13G2 PDK
+under PDK_ROOT, and `signoff`, the sign-off command that this project needs. The layout
+scripts run under `$PYTHON_EXE` where it is set, and under `python3` otherwise. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, and is not a sign-off.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the typical checkerboard and prints its table |
-| `make test` | builds the generated netlist and stimulus, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the bitcell and the column into `build/layout/` |
+| `make test` | builds the generated netlist, the stimulus and the layout, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make generate` | rewrites `cells/pharam.sp` and `benches/stimulus/` after a change of the macro or a pattern |
-| `.ci/run` | installs what the checks use and runs `make test` |
+| `.ci/run` | installs what the checks use, runs `make test` and prints its wall time and CPU minutes |
 
 `make test` is the test command that CI runs.
 
@@ -144,7 +206,8 @@ failed is on the pending list, and is not a sign-off.
 |---|---|
 | `cells/` | one SPICE subcircuit a file; `cells/pharam.sp` is typed out by `cells/make_pharam.py` |
 | `benches/` | ngspice decks, one a bench; `benches/stimulus/` is typed out by `pharam/stimulus.py` |
-| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard |
-| `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked rows, and the pending list |
-| `doc/` | the design review table and the design notes |
+| `layout/` | klayout.db scripts of the bitcell and the column, and the script of the layout picture |
+| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the layout rule script |
+| `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | `pharam.toml` (the macro, kind models), `pharam_column.toml` (the drawn column, kind analog), the copy of the locked rows, and the pending list |
+| `doc/` | the design review table, the design notes and the layout picture |

@@ -1,0 +1,73 @@
+# CI CPU budget
+
+Figures: ngspice's own `rusage` of the runs named below, all on one thread while other runs
+shared the machine, so seconds vary by about 20% and the iteration counts are the steadier
+measure. The slices are the checkerboard deck cut to its first 12 or 15 cycles. Unless a
+line says otherwise they simulate the extracted column. None is from the model.
+
+## What failed
+
+The first fresh-clone `make test` used 374 CPU minutes on 8 cores. A CI machine may have
+only 2 cores and CI has 120 minutes, so the whole run must stay within 250 CPU minutes, and
+the drawn column, the model and the self-test flow still had to fit in it. The eleven
+checkerboard runs alone took 199 minutes, and the thirteen access runs 85, most of that in
+the 1 us keeper hold.
+
+## Cause
+
+Every accepted timepoint of the whole macro costs 4 to 7 Newton iterations of about 20 to
+30 ms, nearly all of it device evaluation of about 3,900 transistors. A checkerboard cycle
+needs about 70 timepoints however the step is capped, because its edges follow one another
+through the cycle. The operating point of the whole macro with the array preset never
+converges by plain Newton, and its gmin stepping takes 300 to 400 iterations at about 170 ms
+each (a load in the operating point cost about seven times one in the transient).
+
+## Attempts
+
+| Attempt | Run | Result |
+|---|---|---|
+| Keeper hold moved out of the access bench, caps set for idle time | one run of each bench at tt, see `bench-cpu-time.md` | an access run from 7 to 2.6 CPU minutes, power-down 257 to 167 s, column 50 to 7 s |
+| Checkerboard cap from period/50 to 1 ns, gear | 12-cycle slice, tt, schematic column | 7,102 to 6,375 iterations |
+| Trapezoidal integration, 1 ns cap | same slice | 5,522 iterations, 22% fewer than gear |
+| Cap of period/4 at 40 ns | 12-cycle slice at 25 MHz, trap | 6,584 to 5,692 iterations |
+| Start with `uic` from the preset, no operating point | 12-cycle slice, tt | the operating point's 70 s saved, but the bench's clock buffer glitched at power-up and the checkerboard script counted 67 edges for 66 cycles, so not kept |
+| reltol 2e-3 in the checkerboard | 12-cycle slice, tt, trap | 5,202 to 3,850 iterations |
+| trtol 14 in the checkerboard | same slice | 3,903 iterations, not kept beside reltol |
+| abstol 1e-9, vntol 1e-4 | same slice | 4,985 iterations, 4%, not kept |
+| Trap at reltol 2e-3 and 1e-3 | 15-cycle slice, ss, 1.32 V | 'timestep too small' on the bench clock buffer at 2e-3 (and in the whole ss run), 7,026 iterations at 1e-3 |
+| Gear at reltol 2e-3, period/4 cap | same slice | 7,230 iterations, no failure, kept |
+| `noopiter` on the whole macro | the operating point alone, tt | 412 to 311 iterations, 76 to 54 s, kept in every whole-macro bench |
+
+## Fix
+
+The checkerboard runs gear at reltol 2e-3, with a step cap of a quarter period and
+`noopiter`. The bench checks levels a whole cycle apart, so the looser tolerance does not
+touch what it measures, and the access bench keeps reltol 1e-3 for the timing. `.ci/run`
+prints the CPU minutes of the whole run beside its wall time (the user and system time of
+every child, from the shell's `times`).
+
+## Where the budget stands
+
+The fresh-clone `.ci/run` of this release, with the extracted column in every whole-macro
+bench, took 3131 s of wall time and 371.6 CPU minutes on 8 cores, so the 250-minute budget
+is not met and stands in `signoff/pending` as `ci_cpu_budget`. From the `Total elapsed time`
+of each ngspice run in that CI run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| checkerboard | 11 | 206.5 |
+| access | 12 | 46.9 |
+| power | 3 | 18.8 |
+| powerdown | 5 | 14.4 |
+| wake | 8 | 12.8 |
+| keeper | 2 | 4.3 |
+| standby | 2 | 3.4 |
+| column, in both configurations | 10 | 1.2 |
+| hold, write, retention and the rest | 1,500 and more | about 63, the remainder |
+
+The checkerboard runs took 965 to 1332 s each with eight runs sharing the machine, against
+about 1315 s for the typical run on the schematic column before. The extracted column's
+bitline capacitance (RBL about 24 fF of wire against 6 fF estimated) lengthens every
+bitline edge, and this ate most of what the tolerance and the caps had saved. The budget
+needs a larger step than any tried here. Most of each iteration evaluates the 2,048 cell
+transistors, which sit idle in all but one row of every cycle.
