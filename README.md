@@ -67,8 +67,8 @@ cleared without a clock edge. You must leave the power-down recovery time from P
 to the next rising CLK edge. An edge that comes sooner can be ignored, because the CE
 flip-flop is still leaving its reset, and the access is then lost without a sign. The array
 rail is back within 0.43 ns of PD falling at every corner of the run below, well inside
-the recovery time (`wake` bench, extracted column, see `doc/notes/wake-recovery.md`). Standby is the clock stopped with the
-header on, and the data is kept.
+the recovery time (`wake` bench, extracted column, see `doc/notes/wake-recovery.md`).
+Standby is the clock stopped with the header on, and the data is kept.
 
 Q changes only on a read. It holds the data of the last read until the output hold time
 after the next rising edge, and on every read it may move before it settles at the new data,
@@ -88,7 +88,7 @@ All times are at the macro pins, at 50% of VDD.
 | Array rail wake, PD fall to VDDAV at 90% | | | 0.43 ns | the rows of the wake bench | wake, extracted column |
 
 The input setup and hold times of A, D, WE and CE are not characterised yet. Every bench
-changes them half a clock period away from the capturing edge.
+changes these inputs half a clock period away from the capturing edge.
 
 ## Layout
 
