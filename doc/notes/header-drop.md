@@ -32,3 +32,8 @@ bench reads 16.27 mV at tt and 17.34 mV at ff, both at 1.32 V and 27 C
 (`signoff sim signoff/pharam.toml power`). The old deck of the power bench, with its finer
 step cap, reads the same 16.27 mV at tt, so the rise comes from the stronger write and not
 from the bench.
+
+With the extracted column in the macro, the fresh-clone CI run read 18.8 mV at tt and
+17.5 mV at ff, against 20 mV. The extracted write bitlines (about 14 and 16 fF of wire
+against 6 fF estimated) draw more charge from the array rail in each write. The row is met
+with 1.2 mV to spare, so a wider header is the first change to make if the array grows.
