@@ -34,6 +34,7 @@ step cap, reads the same 16.27 mV at tt, so the rise comes from the stronger wri
 from the bench.
 
 With the extracted column in the macro, the fresh-clone CI run read 18.8 mV at tt and
-17.5 mV at ff, against 20 mV. The extracted write bitlines (about 14 and 16 fF of wire
-against 6 fF estimated) draw more charge from the array rail in each write. The row is met
-with 1.2 mV to spare, so a wider header is the first change to make if the array grows.
+17.5 mV at ff, against 20 mV. The bitlines are charged from VDD, so the likely cause is the
+wire on the storage nodes (about 1 fF each in the extraction), which a flipping cell charges
+from the array rail. This was not simulated apart. The row is met with 1.2 mV to spare, so a
+wider header is the first change to make if the array grows.
