@@ -37,7 +37,7 @@ each (a load in the operating point cost about seven times one in the transient)
 | Trap at reltol 2e-3 and 1e-3 | 15-cycle slice, ss, 1.32 V | 'timestep too small' on the bench clock buffer at 2e-3 (and in the whole ss run), 7,026 iterations at 1e-3 |
 | Gear at reltol 2e-3, period/4 cap | same slice | 7,230 iterations, no failure, kept |
 | `noopiter` on the whole macro | the operating point alone, tt | 412 to 311 iterations, 76 to 54 s, kept in every whole-macro bench |
-| `bypass=1`, then `itl4=20`, beside the kept settings | 12-cycle slice, tt, extracted column | 5,005 iterations for each, the same as without, so the kit's OSDI MOS model is evaluated on every iteration whatever the option |
+| `bypass=1`, then `itl4=20`, beside the kept settings | 12-cycle slice, tt, extracted column | 5,005 iterations and 229 to 230 s for each, the same as without, so neither changed the cost |
 | `chgtol=1e-13` | same slice | 'timestep too small' on the bench clock buffer at 31 ns |
 
 ## Fix
