@@ -108,9 +108,9 @@ is 0.480 um more than its rule (M1.e, M1.f, Mn.e, Mn.f and TM2.bR).
 
 ## Results
 
-Every figure below comes from one whole `make test`, run by `.ci/run` on a fresh clone with
-an empty HOME, of the code of this release (its documents were written after the run). It
-ended SIGNOFF OPEN on `signoff/pharam.toml`, with only the rows of `signoff/pending` failing,
+Every figure below comes from one whole `make test`, run by `.ci/run` on a fresh clone of
+this release with an empty HOME (a run of the same code before its last documents gave the
+same figures). It ended SIGNOFF OPEN on `signoff/pharam.toml`, with only the rows of `signoff/pending` failing,
 and SIGNOFF PASS on `signoff/pharam_column.toml`. The last column says what was simulated.
 "Extracted column" means the drawn column's capacitance-only extraction in all 16 columns,
 with the control block, the decoder and the header as schematics. The cell benches use the
@@ -165,10 +165,10 @@ figure comes from a model.
 | model_access_error | 1.08 V, -40 and 125 C | at most 15% | not built, pending | none |
 | selftest_* (7 rows) | self-test and its flow | see the specification | not built, pending | none |
 
-The whole run took 3131 s of wall time and 371.6 CPU minutes on 8 cores, against a budget of
-250 CPU minutes, so the budget is not met (see `doc/notes/ci-cpu-budget.md`). The eleven
-checkerboard runs took 206.5 of those minutes, about 19 each on one thread, and the twelve
-access runs 46.9. The planted layout fault (the keeper's gate joined to RBL) was caught by
+The whole run took 3097 s of wall time and 380.1 CPU minutes on 8 cores, against a budget of
+250 CPU minutes, so the budget is not met (see `doc/notes/ci-cpu-budget.md`). In the earlier
+run (3131 s, 371.6 CPU minutes) the eleven checkerboard runs took 206.5 of those minutes,
+about 19 each on one thread, and the twelve access runs 46.9. The planted layout fault (the keeper's gate joined to RBL) was caught by
 LVS in the same run.
 
 There is no feedback amplifier and no self-biased block in pharam, so no stability or

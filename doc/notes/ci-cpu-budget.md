@@ -51,9 +51,10 @@ every child, from the shell's `times`).
 ## Where the budget stands
 
 The fresh-clone `.ci/run` of this release, with the extracted column in every whole-macro
-bench, took 3131 s of wall time and 371.6 CPU minutes on 8 cores, so the 250-minute budget
-is not met and stands in `signoff/pending` as `ci_cpu_budget`. From the `Total elapsed time`
-of each ngspice run in that CI run:
+bench, took 3097 s of wall time and 380.1 CPU minutes on 8 cores, and a run of the same code
+before the last documents 3131 s and 371.6 CPU minutes. The 250-minute budget is not met and
+stands in `signoff/pending` as `ci_cpu_budget`. From the `Total elapsed time` of each ngspice
+run in the earlier run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
