@@ -16,10 +16,6 @@ Vdda vdda 0 {vdda}
 Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15
 + clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vbench vdd vdda 0 pharam_testbed
 
-* straight to gmin stepping
-* Plain Newton never finds the whole macro's operating point, so its attempt is skipped.
-.option noopiter
-
 .control
 save v(clk) v(q0) v(q15)
 * The stimulus corners are breakpoints, and the truncation error control shortens the step

@@ -17,12 +17,11 @@ Vdda vdda 0 {vdda}
 Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15
 + clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vbench vdd vdda 0 pharam_testbed
 
-* looser reltol, straight to gmin stepping
+* looser reltol
 * The bench checks levels a whole cycle apart, and the access bench keeps the tight
-* settings for timing. The operating point of the whole macro never converges by plain
-* Newton, so noopiter skips that attempt. Trapezoidal integration took fewer iterations
-* but stopped with 'timestep too small' at ss and 1.32 V, so gear stays.
-.option reltol=2e-3 noopiter
+* settings for timing. Trapezoidal integration took fewer iterations but stopped with
+* 'timestep too small' at ss and 1.32 V, so gear stays.
+.option reltol=2e-3
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 

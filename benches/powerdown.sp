@@ -60,10 +60,6 @@ Vsd15 sd15 0 PWL(0 0 {twake+1n} 0 {twake+1.1n} {vdd} {tword12} {vdd} {tword12+10
 Xtb sclk sce swe spd sa0 sa1 sa2 sa3 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15
 + clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vbench vdd vdda 0 pharam_testbed
 
-* straight to gmin stepping
-* Plain Newton never finds the whole macro's operating point, so its attempt is skipped.
-.option noopiter
-
 .control
 save v(clk) v(xtb.xmacro.vddav) v(xtb.xmacro.wwl3) v(xtb.xmacro.wen_drv)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -69,3 +69,8 @@ Xload14 qload14 q14 vbench vss sg13g2_dlygate4sd3_1
 Cq15 q15 vss 10f
 Xload15 qload15 q15 vbench vss sg13g2_dlygate4sd3_1
 .ends pharam_testbed
+
+* straight to gmin stepping
+* Plain Newton never finds the whole macro's operating point, so every deck that includes
+* this testbed skips that attempt.
+.option noopiter

@@ -36,14 +36,14 @@ each (a load in the operating point cost about seven times one in the transient)
 | abstol 1e-9, vntol 1e-4 | same slice | 4,985 iterations, 4%, not kept |
 | Trap at reltol 2e-3 and 1e-3 | 15-cycle slice, ss, 1.32 V | 'timestep too small' on the bench clock buffer at 2e-3 (and in the whole ss run), 7,026 iterations at 1e-3 |
 | Gear at reltol 2e-3, period/4 cap | same slice | 7,230 iterations, no failure, kept |
-| `noopiter` on the whole macro | the operating point alone, tt | 412 to 311 iterations, 76 to 54 s, kept in every whole-macro bench |
+| `noopiter` on the whole macro | the operating point alone, tt | 412 to 311 iterations, 76 to 54 s, kept in the testbed that every whole-macro bench includes |
 | `bypass=1`, then `itl4=20`, beside the kept settings | 12-cycle slice, tt, extracted column | 5,005 iterations and 229 to 230 s for each, the same as without, so neither changed the cost |
 | `chgtol=1e-13` | same slice | 'timestep too small' on the bench clock buffer at 31 ns |
 
 ## Fix
 
-The checkerboard runs gear at reltol 2e-3, with a step cap of a quarter period and
-`noopiter`. The bench checks levels a whole cycle apart, so the looser tolerance does not
+The checkerboard runs gear at reltol 2e-3, with a step cap of a quarter period, and the
+testbed that every whole-macro bench includes sets `noopiter`. The bench checks levels a whole cycle apart, so the looser tolerance does not
 touch what it measures, and the access bench keeps reltol 1e-3 for the timing. `.ci/run`
 prints the CPU minutes of the whole run beside its wall time (the user and system time of
 every child, from the shell's `times`).
