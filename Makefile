@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
-.PHONY: all build generate test unit signoff pending typical clean
+.PHONY: all build generate test unit signoff pending typical clean access-sweep plots
 
 all: typical
 
@@ -43,6 +43,25 @@ test: build unit signoff pending
 typical: build layout
 	signoff sim signoff/pharam.toml checkerboard --corner tt
 	@cat build/signoff/pharam.sim.checkerboard/spec/table.md
+
+# access against supply for the datasheet, outside CI, about 3 CPU minutes a run
+SWEEP_RUNS := ss:-40 ss:125 tt:27 ff:-40
+SWEEP_SUPPLIES := 0.95 1.08 1.2 1.32
+SWEEP_JOBS ?= 2
+access-sweep: build layout
+	@mkdir -p build/sweep/access
+	@for run in $(SWEEP_RUNS); do for supply in $(SWEEP_SUPPLIES); do \
+		corner=$${run%%:*}; temp=$${run#*:}; \
+		echo "$$corner $$temp $$supply"; \
+	done; done | xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim signoff/pharam.toml access \
+		--corner $$0 --at vdd=$$2 --at vdda=$$2 --at temp=$$1 -j 1 \
+		--out build/sweep/access/$$0_$$1_$$2 > build/sweep/access-$$0_$$1_$$2.log 2>&1 \
+		|| { echo "access run $$0 $$1 $$2 failed"; exit 255; }'
+	$(PYTHON) -m pharam.sweep build/sweep/access doc/access_sweep.csv
+
+# datasheet plots from the recorded sweeps
+plots:
+	$(PYTHON) -m pharam.plots doc
 
 clean:
 	rm -rf build
