@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
-.PHONY: all build generate test unit signoff pending typical clean
+.PHONY: all build generate test unit signoff pending typical selftest clean
 
 all: typical
 
@@ -43,6 +43,10 @@ test: build unit signoff pending
 typical: build layout
 	signoff sim signoff/pharam.toml checkerboard --corner tt
 	@cat build/signoff/pharam.sim.checkerboard/spec/table.md
+
+# self-test bench and reset check in Icarus
+selftest:
+	$(PYTHON) -m pharam.selftest build/selftest --netlist cells/pharam_ctrl.sp
 
 clean:
 	rm -rf build
