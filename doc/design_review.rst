@@ -37,8 +37,9 @@ Plan review
      - Serious
      - The controller pauses after "down r0 w1" (all ones) and after "down r1 w0" (all
        zeros).
-     - The self-test bench injects retention faults of both polarities. The self-test is
-       not built yet (pending).
+     - ``selftest_bench``: the self-test bench loses a 1 in the first pause and a 0 in the
+       second, and expects TEST_FAIL with the first failing address of each
+       (``doc/selftest.rst``).
    * - R3
      - The CI time budget counted 3,300 transistors at 156 timepoints a cycle and left 41
        whole-macro transients out, about 300 CPU minutes against a 30-minute aim.
@@ -133,8 +134,9 @@ Second review
      - Serious
      - The controller leaves a pause only after the synchronised TEST_RESUME has been seen
        low and then high within that pause.
-     - Self-test bench cases with TEST_RESUME held high from the start and after the first
-       pause. The self-test is not built yet (pending).
+     - ``selftest_bench``: cases with TEST_RESUME held high from the start and left high
+       after the first pause, each held in both pauses until a low-high. The planted fault
+       ``pause_ignores_resume_low`` must fail that row.
 
 Review of the first landing
 ---------------------------
