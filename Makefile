@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
-.PHONY: all build generate test unit signoff pending typical clean
+.PHONY: all build generate test unit signoff pending typical input-timing flow flow-picture clean
 
 all: typical
 
@@ -43,6 +43,19 @@ test: build unit signoff pending
 typical: build layout
 	signoff sim signoff/pharam.toml checkerboard --corner tt
 	@cat build/signoff/pharam.sim.checkerboard/spec/table.md
+
+# input setup and hold at the slowest and fastest corners, about 45 CPU minutes, not in CI
+input-timing:
+	signoff sim signoff/pharam.toml input_timing --corner ss --at vdd=0.95,1.08 -j 2 --out build/signoff/input_timing_ss
+	signoff sim signoff/pharam.toml input_timing --corner ff --at temp=-40,125 -j 2 --out build/signoff/input_timing_ff
+	$(PYTHON) -m pharam.input_timing table build/signoff/input_timing_ss build/signoff/input_timing_ff
+
+# self-test flow into build/flow, and the picture of its routed block
+flow:
+	$(PYTHON) flow/run.py
+
+flow-picture:
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/ihp-sg13g2/pharam_bist/base/6_final.gds doc/pharam_bist_layout.png
 
 clean:
 	rm -rf build
