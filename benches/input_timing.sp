@@ -221,10 +221,9 @@ while k < 22
   meas tran q6 when v($flop)=$&half fall=1 td=$&from6
   meas tran q8 when v($flop)=$&half rise=1 td=$&from8
   meas tran q10 when v($flop)=$&half fall=1 td=$&from10
-  if rise2 < 0 or fall2 < 0 or fall3 < 0 or rise5 < 0
-    let failed = failed + 1
-  end
-  if q2 < 0 or q3 < 0 or q4 < 0 or q6 < 0 or q8 < 0 or q10 < 0
+  * A missing output edge under test is a failed test, because a hold test whose data
+  * moves before the clock leaves the output where it was.
+  if rise2 < 0 or fall2 < 0 or fall3 < 0 or rise5 < 0 or q2 < 0 or q3 < 0
     let failed = failed + 1
   end
 
@@ -243,10 +242,10 @@ while k < 22
   * clock to output, against the long-setup references
   let cq_rise = q2 - edges[2]
   let cq_fall = q3 - edges[3]
-  let setup_rise_ok = (q4 - edges[4]) le pushout * cq_rise
-  let setup_fall_ok = (q6 - edges[6]) le pushout * cq_fall
-  let hold_rise_ok = ((q8 - edges[8]) le pushout * cq_rise) * (low8 gt half)
-  let hold_fall_ok = ((q10 - edges[10]) le pushout * cq_fall) * (high10 lt half)
+  let setup_rise_ok = (q4 gt 0) * ((q4 - edges[4]) le pushout * cq_rise)
+  let setup_fall_ok = (q6 gt 0) * ((q6 - edges[6]) le pushout * cq_fall)
+  let hold_rise_ok = (q8 gt 0) * ((q8 - edges[8]) le pushout * cq_rise) * (low8 gt half)
+  let hold_fall_ok = (q10 gt 0) * ((q10 - edges[10]) le pushout * cq_fall) * (high10 lt half)
 
   * offsets at the pins
   let setup_rise_ns = (edges[4] - rise2) * 1e9
