@@ -19,10 +19,11 @@ export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
 # floorplan
-# The core is 100 um square, the least that takes the platform's power ring.
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
-export PLACE_DENSITY = 0.35
+# The core must be at least 100 um on each side to take the platform's power ring. It is
+# given on the site and row grid (0.48 um, 3.78 um), so no edge snaps inwards.
+export DIE_AREA = 0 0 140.64 147.42
+export CORE_AREA = 20.16 22.68 120.48 124.74
+export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(PHARAM_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PHARAM_ROOT)/flow/fastroute.tcl
 

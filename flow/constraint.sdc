@@ -20,24 +20,27 @@ set_load 0.005 $macro_pins
 set_load 0.010 $system_outputs
 
 # macro inputs
-# The macro captures CE, WE, A and D at the same CLK edge as clk. The largest setup and hold
-# of the four pins over the ss and ff corners are from the input timing search.
-set macro_setup 0.30
-set macro_hold 0.30
+# The macro samples CE, WE, A and D at the rising edge of its CLK, which is clk. Setup and
+# hold are the largest of the four pins over ss and ff, both at ss, 0.95 V, -40 C (make
+# input-timing, control block schematic).
+set macro_setup 0.111
+set macro_hold 0.199
 set_output_delay -clock clk -max $macro_setup $macro_pins
 set_output_delay -clock clk -min [expr {-$macro_hold}] $macro_pins
 
 # macro outputs
-# Q is valid t_ACC after the read's edge, at worst 4.603 ns (access bench, ss, -40 C, 0.95 V),
-# and holds until t_OH after the next read's edge, at least 0.805 ns (ff, 1.32 V, -40 C).
+# Q is valid t_ACC after the read's edge, at worst 4.603 ns at the lowest supply (access
+# bench, extracted column, ss, 0.95 V, -40 C), and holds until t_OH after the next read's
+# edge, at least 0.805 ns (access bench, extracted column, ff, 1.32 V, -40 C).
 set macro_access 4.603
 set macro_output_hold 0.805
 set_input_delay -clock clk -max $macro_access [get_ports {mem_q[*]}]
 set_input_delay -clock clk -min $macro_output_hold [get_ports {mem_q[*]}]
 
 # system side
-# The system and the tester are given 30% of the period on their side of every port,
-# and their registers launch no sooner than 5% of it after the edge.
+# The system and the tester are given 30% of the period on their side of every port.
+# Their registers launch no sooner than 5% of it after the edge, and their hold is taken
+# as zero.
 set system_inputs [get_ports {rst_n test_en test_resume sys_ce sys_we sys_a[*] sys_d[*]}]
 set_input_delay -clock clk -max [expr {0.30 * $clk_period}] $system_inputs
 set_input_delay -clock clk -min [expr {0.05 * $clk_period}] $system_inputs

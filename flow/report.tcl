@@ -1,8 +1,8 @@
 # pharam self-test timing report
 
 # load the routed design with the committed SDC
-# The flow writes its derates back as blanket ones that also scale the library checks, so
-# the SDC is read afresh for the figures.
+# The flow writes its own SDC back after every step, so the figures are taken against the
+# constraints as committed.
 source $::env(SCRIPTS_DIR)/util.tcl
 source $::env(SCRIPTS_DIR)/read_liberty.tcl
 read_db $::env(RESULTS_DIR)/6_final.odb
