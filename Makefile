@@ -44,7 +44,7 @@ typical: build layout
 	signoff sim signoff/pharam.toml checkerboard --corner tt
 	@cat build/signoff/pharam.sim.checkerboard/spec/table.md
 
-# input setup and hold at the slowest and fastest corners, about 45 CPU minutes, not in CI
+# input setup and hold at the slowest and fastest corners, about 41 CPU minutes, not in CI
 input-timing:
 	signoff sim signoff/pharam.toml input_timing --corner ss --at vdd=0.95,1.08 -j 2 --out build/signoff/input_timing_ss
 	signoff sim signoff/pharam.toml input_timing --corner ff --at temp=-40,125 -j 2 --out build/signoff/input_timing_ff

@@ -92,7 +92,9 @@ Plan review
        Liberty view.
      - Minor
      - Input and output delays from the macro's simulated setup, hold and access times.
-     - The flow's timing report names these ports. The flow is not built yet (pending).
+     - ``selftest_flow`` prints the worst setup and hold path at the mem_* and mem_q ports
+       at each corner, and fails unless every one of those ports has a setup and a hold
+       slack at both corners.
    * - R11
      - The clock-and-chain share of access was about 1.2 ns at slow, not 0.8 ns.
      - Minor
@@ -203,6 +205,7 @@ single blocks. The figures in the failing cases come from those runs, on the sch
      - No input setup or hold time was simulated, though the flow's port constraints and
        the datasheet need them.
      - Minor
-     - Not built yet. It comes with the self-test flow, which needs the figures.
-     - Setup and hold of A, D, WE and CE against CLK on the control block at the slowest and
-       fastest corners (pending with the self-test flow).
+     - A search on the control block and the decoder finds the setup and hold of A, D, WE
+       and CE at ss (0.95 V and 1.08 V, -40 C) and ff (1.32 V, -40 and 125 C). The flow's
+       output delays at the mem_* ports are the worst of them.
+     - ``make input-timing``, outside CI, and ``doc/notes/input-timing.md``.

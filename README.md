@@ -86,9 +86,11 @@ All times are at the macro pins, at 50% of VDD.
 | Output hold, CLK to the first change of Q | t_OH | 0.805 ns | | every corner, 1.08 V, and ff at 1.32 V, -40 C | access, extracted column |
 | Power-down recovery, PD fall to CLK rise | t_PDR | 1 ns | | every corner | wake, extracted column |
 | Array rail wake, PD fall to VDDAV at 90% | | | 0.43 ns | the rows of the wake bench | wake, extracted column |
+| Input setup, A, D, WE and CE to CLK | t_S | 0.111 ns | | ss and ff, 0.95 to 1.32 V, worst at ss, 0.95 V, -40 C | input_timing, schematic control block |
+| Input hold, CLK to A, D, WE and CE | t_H | 0.199 ns | | as above | input_timing, schematic control block |
 
-The input setup and hold times of A, D, WE and CE are not characterised yet. Every bench
-changes these inputs half a clock period away from the capturing edge.
+t_S and t_H are taken where the input flip-flops' CLK to Q has grown by 10%, and
+`make input-timing` prints them at every corner searched (`doc/notes/input-timing.md`).
 
 ## Layout
 
@@ -176,7 +178,7 @@ start-up row applies.
 
 ## Not built yet
 
-The model, the March C- self-test with its OpenROAD flow, the input setup and hold times, and
+The model, the March C- self-test with its OpenROAD flow, and
 the planted faults in the circuits and the logic are not built yet. Each one stands in
 `signoff/pending` with the rows that wait for it. The whole run is also above its CPU budget
 of 250 minutes, and that stands in `signoff/pending` too (`doc/notes/ci-cpu-budget.md` has
@@ -196,6 +198,9 @@ failed is on the pending list, and is not a sign-off.
 | `make layout` | draws the bitcell and the column into `build/layout/` |
 | `make test` | builds the generated netlist, the stimulus and the layout, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make generate` | rewrites `cells/pharam.sp` and `benches/stimulus/` after a change of the macro or a pattern |
+| `make input-timing` | searches the setup and hold of A, D, WE and CE at ss and ff and prints the table, about 41 CPU minutes, not part of `make test` |
+| `make flow` | runs the self-test's OpenROAD flow into `build/flow/` and prints its slacks and route violations |
+| `make flow-picture` | draws `doc/pharam_bist_layout.png` from the routed self-test |
 | `.ci/run` | installs what the checks use, runs `make test` and prints its wall time and CPU minutes |
 
 `make test` is the test command that CI runs.
@@ -205,9 +210,10 @@ failed is on the pending list, and is not a sign-off.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file; `cells/pharam.sp` is typed out by `cells/make_pharam.py` |
+| `flow/` | the self-test's flow script, its ORFS configuration, SDC, report script and layout picture script |
 | `benches/` | ngspice decks, one a bench; `benches/stimulus/` is typed out by `pharam/stimulus.py` |
 | `layout/` | klayout.db scripts of the bitcell and the column, and the script of the layout picture |
-| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the layout rule script |
+| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the input timing search, the layout rule script |
 | `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | `pharam.toml` (the macro, kind models), `pharam_column.toml` (the drawn column, kind analog), the copy of the locked rows, and the pending list |
 | `doc/` | the design review table, the design notes and the layout picture |
