@@ -335,7 +335,7 @@ class Blocks:
     """Block decks of one corner, written and run in one folder."""
 
     def __init__(self, folder, header, netlist, vdd, vdda):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = vdd
@@ -558,7 +558,7 @@ class Cells:
     """Decks of many bitcells, each instance with its own mismatch draw."""
 
     def __init__(self, folder, header_text, netlist, vdd, vdda, samples=SAMPLES, seed=SEED):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.netlist = Path(netlist).resolve()
         if not self.netlist.is_file():
             raise ModelError(f"{self.netlist}: missing")
