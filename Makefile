@@ -44,5 +44,10 @@ typical: build layout
 	signoff sim signoff/pharam.toml checkerboard --corner tt
 	@cat build/signoff/pharam.sim.checkerboard/spec/table.md
 
+# the model's margins and fail probabilities at tt against supply and temperature, outside CI
+.PHONY: model-sweep
+model-sweep:
+	$(PYTHON) -m pharam.model_sweep build/model_sweep.csv
+
 clean:
 	rm -rf build
