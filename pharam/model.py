@@ -320,11 +320,11 @@ def drivers(pairs):
     return [f"Xdrv_{net} {net} {source} vbench 0 sg13g2_buf_2" for net, source in pairs]
 
 
-def preset_lines(vdda_net="{vdda}"):
+def preset_lines():
     """Cell states of the access preset: every word ones but the last."""
     levels = []
     for row in range(WORDS):
-        q, qb = (vdda_net, "0") if row != ZERO_ROW else ("0", vdda_net)
+        q, qb = ("{vdda}", "0") if row != ZERO_ROW else ("0", "{vdda}")
         levels.append(f"v(xcol.q{row})={q} v(xcol.qb{row})={qb}")
     return levels
 
@@ -416,17 +416,20 @@ class Blocks:
             "* the inverter's gain near the trip stays out of the bitline capacitance.",
             f"Vrbl xcol.rbl 0 {v_trip:.6g} ac 1",
             "Vsense xcol.sense 0 0",
+            "* hold the read cell at 1",
+            "* The operating point can lose a latch state that is only a nodeset, so the cell",
+            "* that is read is held at its stored levels.",
+            f"Vq xcol.q{READ_ROW} 0 {{vdda}}",
+            f"Vqb xcol.qb{READ_ROW} 0 0",
             ".nodeset " + " ".join(preset_lines()),
             ".control",
             "set num_threads=1",
-            f"save i(vrbl) v(xcol.q{READ_ROW})",
+            "save i(vrbl)",
             "* read stack on, keeper on",
             f"alter Vrwl_in dc = {self.vdd}",
             "op",
             "let i_on = i(vrbl)",
-            f"let q_on = v(xcol.q{READ_ROW})",
             "echo \"i_row_on = $&i_on\"",
-            "echo \"q_row_on = $&q_on\"",
             "* read stack off, keeper on",
             "alter Vrwl_in dc = 0",
             "op",
@@ -448,8 +451,6 @@ class Blocks:
         lines += [".endc", ".end"]
         output = simulate(self.folder, "bitline", "\n".join(lines) + "\n")
 
-        if echoed(output, "q_row_on") < 0.9 * self.vdda:
-            raise ModelError(f"bitline: row {READ_ROW} does not hold 1")
         i_stack = echoed(output, "i_row_off") - echoed(output, "i_row_on")
         keeper = echoed(output, "i_row_off") - echoed(output, "i_keeper_off")
         if i_stack <= 0 or keeper <= 0:
@@ -827,6 +828,9 @@ def margin_figures(margins, counts):
     for margin in margins:
         figures[f"{margin.name}_{margin.side}_mean_mv"] = 1e3 * margin.mean
         figures[f"{margin.name}_{margin.side}_sigma_mv"] = 1e3 * margin.sigma
+    for name in dict.fromkeys(margin.name for margin in margins):
+        sides = [margin for margin in margins if margin.name == name]
+        figures[f"{name}_fail_probability"] = bit_fail_probability(sides)
     p_bit = bit_fail_probability(margins)
     figures["bit_fail_probability"] = p_bit
     figures["array_fail_probability"] = array_fail_probability(p_bit)

@@ -342,3 +342,19 @@ def test_command_fails_without_a_supply(tmp_path, monkeypatch, capsys):
     print(output.err.strip())
     assert status != 0
     assert "SIGNOFF_VDD" in output.err
+
+
+def test_margin_figures_keep_every_side():
+    margins = [model.Margin("hold_snm", "q1", 0.4, 0.1, 0.0),
+               model.Margin("hold_snm", "q0", 0.3, 0.1, 0.0),
+               model.Margin("retention", "q1", 0.3, 0.1, 0.7, fails_above=True)]
+    figures = model.margin_figures(margins, {"write_reruns": 0})
+    assert figures["hold_snm_q1_mean_mv"] == pytest.approx(400.0)
+    assert figures["hold_snm_q0_sigma_mv"] == pytest.approx(100.0)
+    hold_pair = 1 - (1 - model.normal_tail(4)) * (1 - model.normal_tail(3))
+    assert figures["hold_snm_fail_probability"] == pytest.approx(hold_pair, rel=1e-9)
+    assert figures["retention_fail_probability"] == pytest.approx(model.normal_tail(4), rel=1e-9)
+    bit = 1 - (1 - hold_pair) * (1 - model.normal_tail(4))
+    assert figures["bit_fail_probability"] == pytest.approx(bit, rel=1e-9)
+    assert figures["array_fail_probability"] == pytest.approx(1 - (1 - bit) ** 256, rel=1e-6)
+    assert figures["write_reruns"] == 0
