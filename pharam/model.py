@@ -98,13 +98,13 @@ def bit_fail_probability(margins):
         if probability >= 1:
             return 1.0
         survive += math.log1p(-probability)
-    return -math.expm1(survive)
+    return -math.expm1(survive) if survive < 0 else 0.0
 
 
 def array_fail_probability(p_bit, bits=ARRAY_BITS):
     if p_bit >= 1:
         return 1.0
-    return -math.expm1(bits * math.log1p(-p_bit))
+    return -math.expm1(bits * math.log1p(-p_bit)) if p_bit > 0 else 0.0
 
 
 # Netlist reading
@@ -766,7 +766,8 @@ class Cells:
             # rerun a group whose step collapsed at a flip
             # A flip is a fast regenerative event inside a 20 us ramp, and the step can
             # collapse there in a few groups. The same cells are run once more with a finer
-            # cap, which moves the flip voltage by well under 1 mV.
+            # cap. A flip voltage moves by up to the ramp's fall in one 50 ns step (2.7 mV at
+            # 1.08 V) with the time grid, in the write bench as well.
             try:
                 flips += self.write_group(group, count)
             except StepError as error:

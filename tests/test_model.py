@@ -358,3 +358,10 @@ def test_margin_figures_keep_every_side():
     assert figures["bit_fail_probability"] == pytest.approx(bit, rel=1e-9)
     assert figures["array_fail_probability"] == pytest.approx(1 - (1 - bit) ** 256, rel=1e-6)
     assert figures["write_reruns"] == 0
+
+
+def test_probabilities_of_sure_margins_are_zero():
+    sure = model.Margin("hold_snm", "q1", 0.4, 0.001, 0.0)
+    assert math.copysign(1, model.bit_fail_probability([sure])) == 1
+    assert model.bit_fail_probability([sure]) == 0.0
+    assert math.copysign(1, model.array_fail_probability(0.0)) == 1
