@@ -170,9 +170,11 @@ def load_lines(name, net, load, columns, extra=0.0):
         if area > 0:
             width = columns * area / MIN_LENGTH
             diffusion = 0.34e-6
+            area_ds = width * diffusion
+            perimeter = 2 * (width + diffusion)
             lines.append(f"X{name}_{kind} {rails.format(net=net)} sg13_lv_{kind} w={width:.4g} "
-                         f"l={MIN_LENGTH:g} ng=1 ad={width * diffusion:.4g} as={width * diffusion:.4g} "
-                         f"pd={2 * (width + diffusion):.4g} ps={2 * (width + diffusion):.4g}")
+                         f"l={MIN_LENGTH:g} ng=1 ad={area_ds:.4g} as={area_ds:.4g} "
+                         f"pd={perimeter:.4g} ps={perimeter:.4g}")
     return lines
 
 
@@ -310,7 +312,7 @@ def deck_head(title, header, netlist, kit):
     return [title, f".include {header}", f".include {netlist}", f".include {kit}"]
 
 
-def sources_pwl(name, net, points):
+def pwl_source(name, net, points):
     pairs = " ".join(f"{time:g} {level}" for time, level in points)
     return f"V{name} {net} 0 pwl({pairs})"
 
@@ -379,7 +381,7 @@ class Blocks:
         return lines
 
     def trip(self):
-        """DC sweep of the sense inverter through RBL, with the keeper held off."""
+        """Sense trip from a DC sweep of RBL, forced in the extracted column."""
         lines = self.column_deck("pharam model: sense trip")
         lines += [
             *drivers([(f"rwl{READ_ROW}", "low"), ("pre_b", "high"), ("wen_drv", "low"),
@@ -407,7 +409,7 @@ class Blocks:
         biases = np.linspace(v_trip, self.vdd, AC_BIASES)
         lines = self.column_deck("pharam model: read current and bitline capacitance")
         lines += [
-            f"Vrwl_in rwl_in 0 0",
+            "Vrwl_in rwl_in 0 0",
             *drivers([(f"rwl{READ_ROW}", "rwl_in"), ("pre_b", "high"), ("wen_drv", "low"),
                       ("d", "low"), ("lat", "high")]),
             "Vhigh high 0 {vdd}",
@@ -465,9 +467,9 @@ class Blocks:
         lines = self.column_deck("pharam model: sense delay")
         lines += [
             "Vhigh high 0 {vdd}",
-            sources_pwl("pre_b_in", "pre_b_in", [(0, 0), (1e-9, 0), (1.1e-9, "{vdd}")]),
-            sources_pwl("lat_in", "lat_in", [(0, 0), (0.5e-9, 0), (0.6e-9, "{vdd}")]),
-            sources_pwl("clock_in", "clock_in", [(0, "{vdd}"), (1.5e-9, "{vdd}"), (1.6e-9, 0)]),
+            pwl_source("pre_b_in", "pre_b_in", [(0, 0), (1e-9, 0), (1.1e-9, "{vdd}")]),
+            pwl_source("lat_in", "lat_in", [(0, 0), (0.5e-9, 0), (0.6e-9, "{vdd}")]),
+            pwl_source("clock_in", "clock_in", [(0, "{vdd}"), (1.5e-9, "{vdd}"), (1.6e-9, 0)]),
             *drivers([("pre_b", "pre_b_in"), ("lat", "lat_in"), ("wen_drv", "low"), ("d", "low"),
                       ("rclk_b", "clock_in"), ("sel_b", "low")]),
             "* wordline driver of the decoder, and the other 15 columns on its line",
@@ -505,9 +507,9 @@ class Blocks:
             "Vvdd vdd 0 {vdd}",
             "Vlow low 0 0",
             "Vhigh high 0 {vdd}",
-            sources_pwl("clock", "sclk", clock),
-            sources_pwl("ce", "sce", [(0, 0), (period / 2, 0), (period / 2 + 100e-12, "{vdd}")]),
-            sources_pwl("a0", "sa0", address),
+            pwl_source("clock", "sclk", clock),
+            pwl_source("ce", "sce", [(0, 0), (period / 2, 0), (period / 2 + 100e-12, "{vdd}")]),
+            pwl_source("a0", "sa0", address),
             *drivers([("clk", "sclk"), ("ce", "sce"), ("we", "low"), ("pd", "low"), ("a0", "sa0"),
                       ("a1", "high"), ("a2", "high"), ("a3", "high"), ("dlow", "low")]),
             "Xctrl clk ce we pd a0 a1 a2 a3 " + " ".join(["dlow"] * BITS) + " aq0 aq1 aq2 aq3 "
@@ -607,10 +609,12 @@ class Cells:
         for index, supplies in enumerate(passes):
             lines += [f"alter Vvdda{k} dc = {supply:.6g}" for k, supply in enumerate(supplies)]
             lines += ["alter Vside dc = 1"]
-            lines += [f"alter Rforce_q{k} = 10\nalter Rforce_qb{k} = 1e12" for k in range(self.samples)]
+            lines += [f"alter Rforce_q{k} = 10\nalter Rforce_qb{k} = 1e12"
+                      for k in range(self.samples)]
             lines += [f"dc Vsweep 0 1 {step:g}", f"wrdata {name}_{index}_q.txt {vectors}"]
             lines += ["alter Vside dc = 0"]
-            lines += [f"alter Rforce_q{k} = 1e12\nalter Rforce_qb{k} = 10" for k in range(self.samples)]
+            lines += [f"alter Rforce_q{k} = 1e12\nalter Rforce_qb{k} = 10"
+                      for k in range(self.samples)]
             lines += [f"dc Vsweep 0 1 {step:g}", f"wrdata {name}_{index}_qb.txt {vectors}"]
         lines += [".endc", ".end"]
         simulate(self.folder, name, "\n".join(lines) + "\n")
@@ -635,7 +639,7 @@ class Cells:
         lobes = self.butterfly_deck("hold", [[self.vdda] * self.samples])[0]
         for k, sample in enumerate(lobes):
             if sample is None:
-                raise ModelError(f"hold cell {k}: sweep bent past its tolerance at the array supply")
+                raise ModelError(f"hold cell {k}: sweep bent past its tolerance")
         return lobes
 
     def retention(self, top_lobes, steps=RETENTION_STEPS):
@@ -709,11 +713,11 @@ class Cells:
             "Vvdda vdda 0 {vdda}",
             "Vlow low 0 0",
             "Vhigh high 0 {vdd}",
-            sources_pwl("wwl_in", "wwl_in", [(0, 0), (2e-9, 0), (2.1e-9, "{vdd}")]),
+            pwl_source("wwl_in", "wwl_in", [(0, 0), (2e-9, 0), (2.1e-9, "{vdd}")]),
             *drivers([("wwl", "wwl_in"), ("rwl", "low"), ("rbl", "high")]),
             "* bitline ramp and preset, as in the write bench",
-            sources_pwl("ramp", "ramp", [(0, "{vdd}"), (3e-9, "{vdd}"), (20003e-9, 0)]),
-            sources_pwl("preset", "preset", [(0, 1), (1e-9, 1), (1.1e-9, 0)]),
+            pwl_source("ramp", "ramp", [(0, "{vdd}"), (3e-9, "{vdd}"), (20003e-9, 0)]),
+            pwl_source("preset", "preset", [(0, 1), (1e-9, 1), (1.1e-9, 0)]),
             "Vtarget_q target_q 0 {vdda}",
             "Vtarget_qb target_qb 0 0",
             ".model preset_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
@@ -748,7 +752,8 @@ class Cells:
         for k in range(count):
             sample = {}
             for side, (_, high, low, bitline) in write.SIDES.items():
-                names = [re.sub(r"\((\w+)\)", rf"(\g<1>{k})", node) for node in (high, low, bitline)]
+                names = [re.sub(r"\((\w+)\)", rf"(\g<1>{k})", node)
+                         for node in (high, low, bitline)]
                 try:
                     sample[side] = write.flip_voltage(tables[side], *names)
                 except WaveformError as error:
@@ -820,7 +825,8 @@ def margins_of(cells, vdda):
     # A cell keeps its data only above its retention voltage, so that margin fails at the
     # array supply.
     for side in SIDES:
-        margins.append(Margin("retention", side, *statistics(closing[side]), vdda, fails_above=True))
+        margins.append(Margin("retention", side, *statistics(closing[side]), vdda,
+                              fails_above=True))
     return margins, {"write_reruns": reruns, "retention_bent_sweeps": bent}
 
 

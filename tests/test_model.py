@@ -145,7 +145,8 @@ def test_trip_of_a_linear_inverter():
 
 def test_charge_average_of_a_linear_capacitance():
     biases = np.linspace(0.6, 1.2, 5)
-    assert model.charge_average(biases, 20e-15 + (biases - 0.6) * 10e-15 / 0.6) == pytest.approx(25e-15)
+    linear = 20e-15 + (biases - 0.6) * 10e-15 / 0.6
+    assert model.charge_average(biases, linear) == pytest.approx(25e-15)
     assert model.charge_average(biases, np.full(5, 30e-15)) == pytest.approx(30e-15)
     with pytest.raises(model.ModelError):
         model.charge_average(biases, np.full(5, -30e-15))
@@ -172,8 +173,8 @@ def test_sense_delay_from_the_trip_to_q():
 
 def test_sense_delay_fails_when_q_starts_high():
     time = np.linspace(0, 4e-9, 401)
-    table = read_table_of({"time": time,
-                           f"v(rwl{model.READ_ROW})": np.interp(time, [0, 1e-9, 1.1e-9], [0, 0, VDD]),
+    wordline = np.interp(time, [0, 1e-9, 1.1e-9], [0, 0, VDD])
+    table = read_table_of({"time": time, f"v(rwl{model.READ_ROW})": wordline,
                            "v(xcol.rbl)": np.interp(time, [0, 1.2e-9, 2e-9], [VDD, VDD, 0]),
                            "v(q)": np.full(401, VDD)})
     with pytest.raises(WaveformError):
