@@ -29,8 +29,10 @@ Plan review
      - The decoder delay is CLK to RWL at 50% from ctrl and rowdec run together, the sense
        delay is RBL at the trip to Q at 50% with its real load, and I_read is net of the
        keeper at the trip.
-     - ``model_access_error`` at every corner, and a model unit test that a missing term
-       moves the prediction by more than 15%. The model is not built yet (pending).
+     - ``model_access_error`` at every corner, and the unit test
+       ``test_rowdec_alone_misses_the_clock_path`` in ``tests/test_model.py``: with the
+       rowdec's RCLK to RWL in place of the decoder delay the prediction moves by 51% of the
+       transistor access at tt, -40 C, 1.08 V.
    * - R2
      - The self-test's retention pause held every cell at 0 only, so a cell that loses a
        stored 1 first escaped.
@@ -125,9 +127,10 @@ Second review
      - Serious
      - Every margin row takes one fixed side in every sample, the side with the worse
        nominal value, so a sample's sigma is not folded. The other side and the worse of
-       the two are printed for the record. The model will count both sides in the fail
-       probability.
-     - The hold, write and retention rows, and the unit tests of their measurements.
+       the two are printed for the record. The model keeps both sides of each margin,
+       each with its own mean and sigma, and counts both in the fail probability.
+     - The hold, write and retention rows, the unit tests of their measurements, and
+       ``test_both_sides_count_in_either_order`` in ``tests/test_model.py``.
    * - C3
      - A TEST_RESUME held high skips the second retention pause, or both.
      - Serious

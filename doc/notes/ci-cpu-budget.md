@@ -74,3 +74,9 @@ bitline capacitance (RBL about 24 fF of wire against 6 fF estimated) lengthens e
 bitline edge, and this ate most of what the tolerance and the caps had saved. The budget
 needs a larger step than any tried here. Most of each iteration evaluates the 2,048 cell
 transistors, which sit idle in all but one row of every cycle.
+
+The model bench came after that run. It simulates the whole macro's access transient in every
+run, beside its block runs and its Monte Carlo, and one run took 4.2 CPU minutes at tt,
+1.08 V and -40 C (2.6 of them in the access transient). The whole run gains its 10 runs for
+`model_access_error`, 2 for `model_keeper_ratio` and 2 for the planted keeper fault, about
+60 to 80 CPU minutes against the plan's 20.
