@@ -119,7 +119,8 @@ schematic bitcell with the junction areas of the drawn diffusion
 "on the schematic" for every row of a configuration of kind models, and its notes list the
 blocks that stayed schematic. A margin row is taken over 50 fixed-seed mismatch samples at
 each corner and temperature, and its goal combines the worst mean with the worst sigma. No
-figure comes from a model.
+figure in this table comes from the model, and the model's rows were not in this run (see
+[Model](#model)).
 
 | Row | Condition | Limit | Figure | Bench, netlist |
 |---|---|---|---|---|
@@ -162,7 +163,8 @@ figure comes from a model.
 | tie_distance | drawn column | at most 20 um (LU.b) | 2.559 um | rules script on the GDS |
 | wide_line_space | drawn column | space at least its rule | 0.480 um over the rule (M1.e) | rules script on the GDS |
 | DRC, LVS | bitcell and column | 0 errors, match | 0 errors, match | `pharam_column.toml` |
-| model_access_error | 1.08 V, -40 and 125 C | at most 15% | not built, pending | none |
+| model_access_error | 1.08 V, -40 and 125 C | at most 15% | not in this run, see Model | model, extracted column |
+| model_keeper_ratio | ss and sf, 0.95 V, -40 C | at most 0.1 | not in this run, see Model | model, extracted column |
 | selftest_* (7 rows) | self-test and its flow | see the specification | not built, pending | none |
 
 The whole run took 3097 s of wall time and 380.1 CPU minutes on 8 cores, against a budget of
@@ -174,10 +176,64 @@ LVS in the same run.
 There is no feedback amplifier and no self-biased block in pharam, so no stability or
 start-up row applies.
 
+## Model
+
+`pharam/model.py` predicts the read access from block runs at the corner it is given, and runs
+the access bench's own deck on the whole macro in the same command to compare. The bench
+`model` runs it once for each corner and temperature. The prediction is
+
+    access = t_decoder + C_BL * dV / I_read + t_sense
+
+and each term comes from a run of its own:
+
+| Term | Run |
+|---|---|
+| t_decoder | ctrl and rowdec schematics together, a read of word 14 after word 15, CLK to RWL14 at 50%. Every wordline and control line carries the capacitors and gates of 16 extracted columns, and the macro's wire estimate. |
+| V_trip, dV | DC sweep of RBL in the extracted column. V_trip is the input where the sense output equals it, and dV = VDD - V_trip. |
+| I_read | Operating points of the extracted column with RBL held at V_trip and the sense output held low, as it is through the fall: the read stack of a cell holding 1, less the keeper. |
+| C_BL | AC admittance at RBL (10 MHz) in the extracted column with every RWL low and the sense output held low, at five biases from V_trip to VDD, averaged so that it holds the charge of the swing. It counts wire and junctions. |
+| t_sense | Transient of the extracted column, RWL14 from the rowdec's NOR2 driver with the other 15 columns on its line, RBL through V_trip to Q at 50% with the testbed's Q load. |
+
+The model reads 3.35% to 6.61% below the transistors at 1.08 V, at every corner and both
+temperatures, against the 15% of `model_access_error`. The worst case is ss, -40 C, with
+2.645 ns against 2.832 ns. The bitline term is the short one, because the read current only
+flows in full once the wordline is near VDD (`doc/notes/model-accuracy.md` has every corner).
+The keeper current at the trip is 0.054 (ss) and 0.063 (sf) of the net read current at
+0.95 V and -40 C, against the 0.1 of `model_keeper_ratio`. These figures come from
+`signoff sim signoff/pharam.toml model --corner C` runs, not from the fresh-clone run above.
+
+The model also runs its own fixed-seed Monte Carlo of the schematic bitcell, with the kit's
+mismatch section of the corner's process and 50 copies of the cell in one deck, each with
+its own draw. Hold SNM, write flip voltage and retention voltage are kept apart by side (the
+Q-high and Q-low lobes, the WBL and WBLB writes), each side with its own mean and sigma. The
+retention voltage is found by bisection on each cell's own array supply
+(`doc/notes/model-monte-carlo.md`). A side fails with the one-sided Gaussian probability
+Phi(-(mean - bound) / sigma), where the hold SNM and the flip voltage fail at 0 V and the
+retention voltage at the array supply. A bit fails if any of its six sides fails, and the
+array if any of its 256 bits does. These tails lie tens of sigma out, far beyond what 50
+samples show, so read them as the Gaussian's and not as a count.
+
+From `signoff sim signoff/pharam.toml model --corner tt -j 2`, at tt, 1.08 V and -40 C, on the
+schematic bitcell (the model's own Monte Carlo):
+
+| Margin | Q high, mean and sigma | Q low, mean and sigma | Fails at | Fail probability, both sides |
+|---|---|---|---|---|
+| Hold SNM | 467.0, 10.0 mV | 466.7, 10.5 mV | 0 V | 0 (below the smallest double) |
+| Write flip voltage | 323.5, 21.5 mV | 324.3, 19.2 mV | 0 V | 2.2e-51 |
+| Retention voltage | 97.2, 24.6 mV | 101.8, 23.9 mV | 1.08 V | 0 (below the smallest double) |
+| Bit | | | | 2.2e-51 |
+| Array of 256 bits | | | | 5.6e-49 |
+
+`make model-sweep` runs the Monte Carlo alone at tt against supply and temperature, and its
+recorded result is `doc/model_sweep.csv` (`doc/notes/model-sweep.md`). A model run takes
+about 4.2 CPU minutes at tt, of which the access transient takes 2.6. The planted fault
+`tests/faults/keeper_length.patch` types the keeper 1 um long in the column schematic and
+the layout script alike, so LVS still matches, and `model_keeper_ratio` reads 0.128 at sf.
+
 ## Not built yet
 
-The model, the March C- self-test with its OpenROAD flow, the input setup and hold times, and
-the planted faults in the circuits and the logic are not built yet. Each one stands in
+The March C- self-test with its OpenROAD flow, the input setup and hold times, and the
+planted faults aimed at the cell benches and at the logic are not built yet. Each one stands in
 `signoff/pending` with the rows that wait for it. The whole run is also above its CPU budget
 of 250 minutes, and that stands in `signoff/pending` too (`doc/notes/ci-cpu-budget.md` has
 the attempts).
@@ -196,6 +252,7 @@ failed is on the pending list, and is not a sign-off.
 | `make layout` | draws the bitcell and the column into `build/layout/` |
 | `make test` | builds the generated netlist, the stimulus and the layout, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make generate` | rewrites `cells/pharam.sp` and `benches/stimulus/` after a change of the macro or a pattern |
+| `make model-sweep` | runs the model's Monte Carlo at tt against supply and temperature into `build/model_sweep.csv`, outside CI |
 | `.ci/run` | installs what the checks use, runs `make test` and prints its wall time and CPU minutes |
 
 `make test` is the test command that CI runs.
@@ -207,7 +264,7 @@ failed is on the pending list, and is not a sign-off.
 | `cells/` | one SPICE subcircuit a file; `cells/pharam.sp` is typed out by `cells/make_pharam.py` |
 | `benches/` | ngspice decks, one a bench; `benches/stimulus/` is typed out by `pharam/stimulus.py` |
 | `layout/` | klayout.db scripts of the bitcell and the column, and the script of the layout picture |
-| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the layout rule script |
+| `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the layout rule script; the model and its sweep |
 | `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | `pharam.toml` (the macro, kind models), `pharam_column.toml` (the drawn column, kind analog), the copy of the locked rows, and the pending list |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `doc/` | the design review table, the design notes, the layout picture and the model's recorded sweep |
