@@ -34,21 +34,30 @@ capacitors on RBL and the rest the junctions and gates. The 1.08 V transistor ac
 ## Where the error lies
 
 The bitline term is the short one. The sense run also times its own wordline at 50% to RBL at
-the trip, and that fall is 0.06 to 0.11 ns longer than C_BL dV / I_read at every corner (for
+the trip, and that fall is 0.06 to 0.12 ns longer than C_BL dV / I_read at every corner (for
 example 0.368 ns against 0.279 ns at tt, -40 C). The term takes the full read current from
 the moment the wordline crosses 50%, but the read access NMOS passes that current only once
 the wordline is near VDD, and the rest of the wordline's rise is in no term. Taking I_read
 at the trip, where the stack current is lowest and the keeper strongest, lengthens the term
-and covers part of this. What is left after the bitline, 0.01 to 0.08 ns, is the difference
-between the blocks alone and the whole macro.
+and covers part of this. What is left after the bitline lies within 0.02 ns either way,
+except at ss, -40 C (0.07 ns), and it is the difference between the blocks alone and the
+whole macro.
 
 No change to the model was needed for the row. A term for the wordline's rise above 50%
 would close most of the gap, and it would need the wordline's slope from the decoder run.
 
 ## At 0.95 V
 
-The rows `model_keeper_ratio` at ss and sf run the whole model at 0.95 V and -40 C, and the
-access error there is larger but still inside 15%: 5.52% at sf (3.412 ns against 3.224 ns),
-and 6.77% at fs in the same run of `signoff sim ... model --corner fs`, which runs every
-condition of the model rows at the corner it is given. The bitline term is then 0.11 to
-0.14 ns short of the column's own fall.
+The row `model_keeper_ratio` runs the whole model at 0.95 V and -40 C, and `signoff sim ...
+model --corner C` runs that condition at whatever corner it is given. The access error is
+larger there, and still inside 15%, though no row holds it at that supply:
+
+| Corner | Transistors | Model | Error | Keeper over I_read |
+|---|---|---|---|---|
+| tt | 3.361 ns | 3.122 ns | 7.12% | 0.050 |
+| ss | 4.603 ns | 4.217 ns | 8.38% | 0.054 |
+| sf | 3.412 ns | 3.224 ns | 5.52% | 0.063 |
+| fs | 3.258 ns | 3.038 ns | 6.77% | 0.039 |
+
+The bitline term is then 0.11 to 0.17 ns short of the column's own fall, since the wordline
+rises more slowly at the low supply.
