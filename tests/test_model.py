@@ -321,28 +321,31 @@ def test_missing_table_fails(tmp_path):
         model.read_table(tmp_path / "trip.txt")
 
 
+def run_command(folder, capsys):
+    """Run the model command on the header and netlist in folder; exit status and stderr."""
+    status = model.main([str(folder / "header.spice"), str(folder / "cells.spice"),
+                         "--folder", str(folder)])
+    output = capsys.readouterr()
+    print(output.err.strip())
+    assert output.out == ""
+    return status, output.err
+
+
 def test_command_fails_without_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     monkeypatch.setenv("SIGNOFF_VDDA", "1.08")
-    status = model.main([str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"),
-                         "--folder", str(tmp_path)])
-    output = capsys.readouterr()
-    print(output.err.strip())
+    status, errors = run_command(tmp_path, capsys)
     assert status != 0
-    assert "missing" in output.err
-    assert output.out == ""
+    assert "missing" in errors
 
 
 def test_command_fails_without_a_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     (tmp_path / "header.spice").write_text(HEADER)
     (tmp_path / "cells.spice").write_text(COLUMN)
-    status = model.main([str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"),
-                         "--folder", str(tmp_path)])
-    output = capsys.readouterr()
-    print(output.err.strip())
+    status, errors = run_command(tmp_path, capsys)
     assert status != 0
-    assert "SIGNOFF_VDD" in output.err
+    assert "SIGNOFF_VDD" in errors
 
 
 def test_margin_figures_keep_every_side():
