@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
-.PHONY: all build generate test unit signoff pending typical selftest input-timing flow flow-picture access-sweep plots clean
+.PHONY: all build generate test unit signoff pending typical selftest input-timing flow flow-picture access-sweep model-sweep plots clean
 
 all: typical
 
@@ -79,6 +79,11 @@ flow:
 
 flow-picture:
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/ihp-sg13g2/pharam_bist/base/6_final.gds doc/pharam_bist_layout.png
+
+# the model's margins and fail probabilities at tt against supply and temperature, outside CI
+.PHONY: model-sweep
+model-sweep:
+	$(PYTHON) -m pharam.model_sweep build/model_sweep.csv
 
 clean:
 	rm -rf build
