@@ -81,7 +81,6 @@ flow-picture:
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/ihp-sg13g2/pharam_bist/base/6_final.gds doc/pharam_bist_layout.png
 
 # the model's margins and fail probabilities at tt against supply and temperature, outside CI
-.PHONY: model-sweep
 model-sweep:
 	$(PYTHON) -m pharam.model_sweep build/model_sweep.csv
 

@@ -18,9 +18,9 @@ SIDES = {
 # Fixed side
 # Every sample reports the same side, so that mismatch spreads the figure both ways instead
 # of being folded by a pick of the smaller side. Set from the nominal tt runs at 1.08 V, Q at
-# 1 with WBL swept against QB at 1 with WBLB swept: 291.54 against 291.83 mV at -40 C, and
-# 349.86 mV for both at 125 C. The sides agree within 1 mV, so the side where Q holds 1 is
-# taken, which is also the lower one.
+# 1 with WBL swept against QB at 1 with WBLB swept: 322.59 against 322.68 mV at -40 C, and
+# 393.52 against 394.18 mV at 125 C (write access NMOS 0.30 um). The sides agree within
+# 1 mV, so the side where Q holds 1 is taken, which is also the lower one.
 FIXED_SIDE = Q_HIGH
 
 START = 0.01         # share of the starting level the bitline must fall before a flip counts
