@@ -57,7 +57,7 @@ def fail_plot(table, out):
     curves = {}
     for record in records:
         curves.setdefault(float(record["temp_c"]), []).append(
-            (float(record["supply_v"]), max(float(record["array_fail_probability"]), 1e-300)))
+            (float(record["vdd_v"]), max(float(record["array_fail_probability"]), 1e-300)))
     for temp, points in sorted(curves.items()):
         points.sort()
         axes.semilogy([p[0] for p in points], [p[1] for p in points], marker="o", label=f"{temp:g} C")
