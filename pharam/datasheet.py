@@ -36,6 +36,8 @@ MARGINS = {
     "retention": ("retention_mean", "retention_sigma"),
 }
 
+CORNER_ORDER = ["tt", "ss", "ff", "sf", "fs"]
+
 WHERE = re.compile(r"^(?P<corner>[a-z]+)(?: temp=(?P<temp>-?[0-9.]+))?")
 
 
@@ -116,7 +118,12 @@ def margin_table(values):
                 table.setdefault(key, {})[(margin, statistic)] = value
     if not table:
         raise ValueError("no margin figures")
-    for (corner, temp), cells in sorted(table.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
+    def order(item):
+        corner, temp = item[0]
+        rank = CORNER_ORDER.index(corner) if corner in CORNER_ORDER else len(CORNER_ORDER)
+        return rank, corner, temp or 0
+
+    for (corner, temp), cells in sorted(table.items(), key=order):
         lines += [f"   * - {corner}", f"     - {temp:g}" if temp is not None else "     -"]
         for margin in MARGINS:
             for statistic in ("mean", "sigma"):

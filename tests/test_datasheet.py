@@ -59,3 +59,13 @@ def test_empty_values_fail(tmp_path):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet.read_values([tmp_path / "missing.csv"])
+
+
+def test_margin_table_lists_corners_typical_first(tmp_path):
+    values = datasheet.read_values([write_values(tmp_path / "v.csv", [
+        'hold_snm_mean,"ff temp=-40 vdd=1.08, mean of 50 samples",440.9,mV,schematic',
+        'hold_snm_mean,"tt temp=-40 vdd=1.08, mean of 50 samples",466.0,mV,schematic',
+        'hold_snm_mean,"ss temp=-40 vdd=1.08, mean of 50 samples",450.0,mV,schematic',
+    ])])
+    table = datasheet.margin_table(values)
+    assert table.index("* - tt") < table.index("* - ss") < table.index("* - ff")
