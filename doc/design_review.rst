@@ -7,8 +7,8 @@ the specification. Each finding below was worked as a concrete case. The table g
 failing case, its severity, what was changed, and the row, test or run that shows it. A
 finding whose part is not built yet names the part that will bring its test, and stands in
 ``signoff/pending`` until then. The figures in the failing cases and in R11's budget are the
-plan's estimates, not simulated; the simulated figures, all from the schematic, are in the
-README's results table with the run that made them.
+plan's estimates, not simulated. The simulated figures are in the datasheet's results
+table, with the run that made them and what was simulated.
 
 Plan review
 -----------
@@ -49,8 +49,8 @@ Plan review
      - Every run is counted. The checkerboard bench sets ``minutes = 60``, planted circuit
        faults aim at the hold and write benches, and the Q load is a kit gate with the
        flip-flop's input capacitance.
-     - The first typical checkerboard run records its timepoints and CPU time in the
-       README, and ``.ci/run`` prints its total time.
+     - The first typical checkerboard run records its timepoints and CPU time in
+       ``doc/notes/macro-run-time.md``, and ``.ci/run`` prints its total time.
    * - R4
      - The read-against-keeper ratio was set at ss only, but sf moves the PMOS keeper almost
        to fast while the NMOS read stack stays slow.
@@ -167,8 +167,9 @@ single blocks. The figures in the failing cases come from those runs, on the sch
        need it, the checkerboard runs at reltol 2e-3, the operating point of the whole macro
        skips its plain Newton attempt, and ``.ci/run`` prints the CPU minutes of the run. The attempts and their figures are in
        ``doc/notes/ci-cpu-budget.md``.
-     - The CPU minutes that ``.ci/run`` prints, against 250. The budget is not met yet and
-       stands in ``signoff/pending`` as ``ci_cpu_budget``.
+     - The CPU minutes that ``.ci/run`` prints, against 250. With the model, the self-test
+       and its flow in, the fresh-clone run took 368.9 CPU minutes and 3083 s on 8 cores,
+       so the budget is not met and stands in ``signoff/pending`` as ``ci_cpu_budget``.
    * - L2
      - A CLK edge up to 150 ps after PD falls was lost at ss, -40 C, 1.08 V, because the CE
        flip-flop was still in reset recovery.

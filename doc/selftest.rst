@@ -159,7 +159,7 @@ and holds it until the next read. PD high makes the whole array unknown and bloc
 and an access within the power-down recovery time after PD falls is lost (a read gives an
 unknown Q). An unknown CE, or an unknown WE or A during an access, makes the array unknown.
 Supplies are not modelled. Its timing parameters default to the worst figures of the release
-run in the README (access bench, extracted column).
+run in the datasheet (access bench, extracted column).
 
 .. list-table::
    :header-rows: 1

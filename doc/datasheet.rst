@@ -1,0 +1,372 @@
+pharam datasheet
+================
+
+pharam is a 256-bit synchronous single-port SRAM macro for IHP SG13G2, built from sg13_lv MOS
+devices only. It holds 16 words of 16 bits, one word per row, and does one read or one write
+in every clock cycle. Each bit is an 8T cell whose read port is a separate two-transistor
+stack, so a read never disturbs the stored value and the read margin of a cell is its hold
+margin. The array has its own supply pin behind a PMOS header, so that you can lower it in a
+retention test and cut it in power-down. A March C- self-test controller with two retention
+pauses is delivered with the macro (see ``doc/selftest.rst``).
+
+Every figure below names the run that made it and says what was simulated. "Extracted
+column" means that all 16 columns of the macro are the capacitance-only extraction of the
+drawn critical column, with the control block, the decoder and the header as schematics
+with estimated wire loads. "Model" means the Python model of ``pharam/model.py``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock. A rising edge starts a read or a write.
+   * - CE
+     - in
+     - Access enable, sampled at the rising edge. Ignored while PD is high.
+   * - WE
+     - in
+     - Write when high, read when low, sampled at the rising edge.
+   * - A[3:0]
+     - in
+     - Word address, sampled at the rising edge.
+   * - D[15:0]
+     - in
+     - Write data, sampled at the rising edge.
+   * - Q[15:0]
+     - out
+     - Read data. Valid t_ACC after the edge of a read and held until t_OH after the edge of
+       the next read.
+   * - PD
+     - in
+     - Power-down, level sensitive. High turns the header off, and the array data is lost.
+   * - VDD
+     - supply
+     - Periphery supply.
+   * - VDDA
+     - supply
+     - Array supply, through the header. Equal to VDD in use, lowered only in a retention
+       test, and never above VDD.
+   * - VSS
+     - supply
+     - Ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD, VDDA in use
+     - 0.95
+     - 1.2
+     - 1.32
+     - V
+   * - VDDA in a retention pause
+     - see `Margins`_
+     -
+     - VDD
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Clock frequency, 1.08 V to 1.32 V
+     -
+     -
+     - 100
+     - MHz
+   * - Clock frequency, 0.95 V
+     -
+     -
+     - 25
+     - MHz
+   * - CLK duty cycle
+     -
+     - 50
+     -
+     - %
+
+The clock frequencies are those at which the checkerboard was written and read back without
+error at every corner. At 0.95 V the access bench also read correctly at 100 MHz at ss and
+-40 C (4.60 ns), but only the 25 MHz checkerboard binds there.
+
+Operation
+---------
+
+A rising CLK edge captures A, D, WE and CE in flip-flops and releases the read bitlines,
+which are then held only by their keepers. A delay chain of kit buffers opens the wordline
+window once the address has passed the decoder, with at least 30% margin at every corner.
+
+On a read, the selected read wordline rises, and a cell holding 1 pulls its read bitline
+down. The skewed sense inverter trips well above VDD/2, turns its keeper off and passes the
+value through the output latch, which is open while the window lasts, to Q. A cell holding 0
+leaves its bitline high, and the keeper holds it there against the leakage of the other 15
+cells. On a write, the write driver pulls one write bitline of every column low before the
+write wordline rises, and the selected row takes the new word. The falling CLK edge closes
+the window. The wordlines fall first, then the write drivers let go, and then the read
+bitlines are precharged for the next cycle.
+
+Q changes only on a read. It holds the last read data until t_OH after the next read edge.
+On every read it may move before it settles, also when the data does not change, because
+the latch opens while the read bitline is still precharged. A flip-flop that samples Q at the
+next rising edge must therefore have a hold time below t_OH.
+
+Power-down and standby
+~~~~~~~~~~~~~~~~~~~~~~
+
+Raise PD at any time, also with the clock stopped high. The header turns off, a small NMOS
+empties the array rail, and the wordlines and write drivers are cleared at once without a
+clock edge. The array data is lost. After PD falls you must leave t_PDR before the next
+rising CLK edge, because an edge that comes sooner can be ignored while the enable flip-flop
+leaves its reset, and that access is then lost without a sign. Write every word you need
+before you read it.
+
+Standby is the clock stopped with PD low. The header stays on and the data is kept.
+
+Timing
+------
+
+All times are at the macro pins, at 50% of VDD, with every input driven by a kit
+sg13g2_buf_2 with 100 ps edges and every Q loaded by 10 fF of wire and a kit flip-flop input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 9 9 24 20
+
+   * - Parameter
+     - Symbol
+     - Min
+     - Max
+     - Condition
+     - Run
+   * - Read access, CLK to Q
+     - t_ACC
+     -
+     - 2.832 ns
+     - 1.08 V, -40 and 125 C, every corner (worst ss, -40 C)
+     - access, extracted column
+   * - Read access, CLK to Q
+     - t_ACC
+     -
+     - 4.603 ns
+     - 0.95 V, ss, -40 C
+     - access sweep, extracted column
+   * - Output hold, CLK to the first change of Q
+     - t_OH
+     - 0.805 ns
+     -
+     - every corner at 1.08 V, and ff at 1.32 V, -40 C (worst)
+     - access, extracted column
+   * - Input setup, A, D, WE and CE to CLK
+     - t_S
+     - 0.111 ns
+     -
+     - ss and ff, 0.95 to 1.32 V (worst ss, 0.95 V, -40 C)
+     - input timing search, schematic control block
+   * - Input hold, CLK to A, D, WE and CE
+     - t_H
+     - 0.199 ns
+     -
+     - as above
+     - input timing search, schematic control block
+   * - Clock period
+     - t_CYC
+     - 10 ns
+     -
+     - 1.08 to 1.32 V (40 ns at 0.95 V)
+     - checkerboard, extracted column
+   * - Power-down recovery, PD falling to CLK rising
+     - t_PDR
+     - 1 ns
+     -
+     - every corner
+     - wake, extracted column
+   * - Array rail wake, PD falling to VDDAV at 90%
+     -
+     -
+     - 0.43 ns
+     - every corner of the wake bench
+     - wake, extracted column
+
+The setup and hold times are taken where the input flip-flops' CLK to Q has grown by 10%
+(``make input-timing``, 8 transients a corner, ``doc/notes/input-timing.md``). All four
+inputs share one flip-flop type and one clock net, so they have the same window. The clock
+reaches the flip-flops through a buffer, so the hold time at the pins is longer than the
+setup time.
+
+Read access against supply at four corners and temperatures is shown below (``make
+access-sweep``, 16 runs of the access bench on the extracted column, 45.5 CPU minutes,
+recorded in ``doc/access_sweep.csv``). The access stays within 5 ns down to 0.95 V, where it
+is 4.60 ns at ss and -40 C.
+
+.. image:: access_supply.png
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Limit
+   * - Active power, alternating write and read
+     - tt, 1.2 V, 27 C, 100 MHz
+     - 0.274 mW
+     - 0.3 mW
+   * - Standby current, whole macro, clock stopped
+     - tt, 1.2 V, 27 C
+     - 0.039 uA
+     - 0.5 uA
+   * - Standby current, whole macro, clock stopped
+     - ff, 1.2 V, 125 C
+     - 6.53 uA
+     - 10 uA (stretch)
+   * - Array rail drop across the header, writes and reads
+     - tt and ff, 1.32 V, 100 MHz
+     - 18.8 mV (tt)
+     - 20 mV
+
+These figures come from the power and standby benches on the extracted column in the run
+named under `Results`_. The standby figure counts VDD and VDDA together, because cells leak
+into the read and write bitlines, which are held from VDD.
+
+Margins
+-------
+
+Each bitcell margin is taken over 50 fixed-seed mismatch samples at each corner and at both
+ends of the temperature range, on the schematic bitcell with the junction areas of the drawn
+diffusion. Every sample reports the same side of the cell (the side where Q holds 1), so
+that mismatch spreads the figure both ways instead of being folded by a pick of the smaller
+side. The hold margin is the static noise margin at 1.08 V, the write margin the write
+bitline voltage at which the cell flips at 1.08 V, and the retention voltage the array supply
+at which the smaller lobe of the hold butterfly closes.
+
+.. include:: margins.rst
+
+The locked goals combine the worst mean with the worst sigma, which may come from different
+corners. They read 346.5 mV for the hold SNM (mean minus 4 sigma, at least 100 mV), 187.2 mV
+for the write margin (mean minus 4 sigma, at least 100 mV) and 378.9 mV for the retention
+voltage (mean plus 4 sigma, at most 700 mV). A cell of the simulated population keeps its data
+down to 0.38 V at 4 sigma, so a retention pause at the specification's 0.70 V fails only a
+cell far outside it. The hold and write figures are at
+1.08 V, and the retention voltage is found against the array supply at each corner.
+
+Model
+-----
+
+``pharam/model.py`` predicts the read access from block runs at the corner it is given, as
+
+.. code-block:: text
+
+   access = t_decoder + C_BL * dV / I_read + t_sense
+
+and runs the access bench's own deck on the whole macro in the same command to compare. Each
+term comes from a run of its own, all with the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Term
+     - Run
+   * - t_decoder
+     - The control block and the decoder together, CLK to the read wordline at 50%, so the
+       clock buffer, the input flip-flops, the delay chain, the decoder and the driver are
+       all in it.
+   * - dV
+     - VDD less the sense trip voltage, from a DC sweep of the sense.
+   * - I_read
+     - The read stack current of a cell holding 1, less the keeper current, with RBL at the
+       trip voltage.
+   * - C_BL
+     - The AC admittance of RBL with every wordline low, averaged over the swing from the trip
+       to VDD. About 36 fF, of which 23.8 fF is extracted wire.
+   * - t_sense
+     - RBL crossing the trip voltage to Q at 50%, with the real Q load.
+
+The model reads low by 3.4% to 6.6% at every corner at 1.08 V, against the 15% of
+``model_access_error``, because the read stack passes its full current only once the
+wordline is near VDD. The terms at each corner are given in ``doc/notes/model-accuracy.md``
+(``signoff sim signoff/pharam.toml model`` at each corner). The model also gives the keeper
+current at the trip over the net read current, at most 0.063 at 0.95 V and -40 C (sf), against
+0.1 in ``model_keeper_ratio``.
+
+Bit-fail probability
+~~~~~~~~~~~~~~~~~~~~
+
+The model runs its own fixed-seed Monte Carlo of the bitcell, with the kit's mismatch
+section of the corner's process and 50 copies of the cell in one deck. Hold SNM, write flip
+voltage and retention voltage are kept apart by side (the Q-high and Q-low lobes, the WBL and
+WBLB writes), each with its own mean and sigma. A side fails with the one-sided Gaussian
+probability Phi(-(mean - bound) / sigma), where the hold SNM and the flip voltage fail at
+0 V and the retention voltage at the array supply. A bit fails if any of its six sides fails,
+and the array if any of its 256 bits does. Note that these tails lie tens of sigma out, far
+beyond what 50 samples show, so you should read them as the Gaussian's and not as a count.
+
+The plot is ``make model-sweep`` at tt (50 samples at each of 12 supplies and temperatures,
+11.9 CPU minutes, recorded in ``doc/model_sweep.csv``). The fail probability is highest at
+0.95 V and -40 C, where the write margin is smallest, and there the array fails with a
+probability of 8.8e-29.
+
+.. image:: fail_probability.png
+
+Results
+-------
+
+Every figure in the table below comes from one whole ``make test``, run by ``.ci/run`` on a
+fresh clone with an empty HOME (of commit 77ac528, 3083 s of wall time and 368.9 CPU minutes on 8 cores). The worst figure of each row is given with the
+condition where it was found. The last column says what was simulated. signoff's own lines
+say "on the schematic" for every row of a configuration of kind models, and its notes list
+the blocks that stayed schematic. The cell benches use the schematic bitcell with the
+junction areas of the drawn diffusion, because on the extracted bitcell 3 of 1,000
+write and retention samples failed numerically (``doc/notes/extracted-bitcell-margins.md``).
+
+.. include:: results.rst
+
+Layout
+------
+
+The critical column is 2.90 um wide, the pitch of the bitcell, and 89.54 um tall between
+rail centres: 16 bitcells of 2.90 um by 3.53 um above eight rows of periphery. It is clean in
+the kit's DRC and matches its schematic in LVS (``signoff/pharam_column.toml``). The picture
+shows the column on its side, with the periphery at the left.
+
+.. image:: pharam_column.png
+
+The bitcell is drawn once (``layout/pharam_bitcell.py``) and placed 16 times
+(``layout/pharam_column.py``), odd rows mirrored so that neighbouring rows share their rails
+and contacts, and every cell has its own substrate and well ties. ``pharam/layout_rules.py``
+measures two of the kit's rules on the drawn column. The farthest N+ from a substrate tie is
+2.559 um (LU.b, at most 20 um), and the smallest space beside a wide line is 0.480 um more
+than its rule (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). Both are rows of
+``signoff/pharam_column.toml``.
+
+Self-test controller
+--------------------
+
+The March C- controller ``pharam_bist`` is placed and routed with the kit's stock
+OpenROAD flow at a 10 ns clock, timed at the slow and fast Liberty corners with a 5%
+derate, and with its macro-side ports constrained by the setup, hold, access and output
+hold times above. It has 305 standard cells (29 flip-flops) in 3848 um2. Its pins, the march
+order, the retention pauses and the TEST_RESUME handshake are given in ``doc/selftest.rst``.
+The slack and route figures are in `Results`_.
+
+.. image:: pharam_bist_layout.png
+   :width: 50%

@@ -80,3 +80,22 @@ run, beside its block runs and its Monte Carlo, and one run took 4.2 CPU minutes
 1.08 V and -40 C (2.6 of them in the access transient). The whole run gains its 10 runs for
 `model_access_error`, 2 for `model_keeper_ratio` and 2 for the planted keeper fault, about
 60 to 80 CPU minutes against the plan's 20.
+
+With the model, the self-test, its flow and the planted faults in, the fresh-clone `.ci/run`
+of commit 77ac528 took 3083 s of wall time and 368.9 CPU minutes on 8 cores. From ngspice's
+`Total analysis time` of each run in that run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| checkerboard | 11 | 168.9 |
+| access | 12 | 32.9 |
+| model (ngspice runs of its 12 commands) | 12 | 32.6 |
+| power | 3 | 15.6 |
+| powerdown | 5 | 11.6 |
+| wake | 8 | 10.5 |
+| keeper | 2 | 3.7 |
+| standby | 2 | 2.8 |
+| everything else (cell margins, block benches, faults, flow, model loading) | | about 90 |
+
+The budget stays open as `ci_cpu_budget`. On a 2-core machine the run would need about 185
+minutes, past CI's 120.

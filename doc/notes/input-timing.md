@@ -37,8 +37,8 @@ These come from the access bench on the whole macro with the extracted column.
 |---|---|---|---|
 | t_ACC | 4.603 ns | ss, 0.95 V, -40 C | `signoff sim signoff/pharam.toml access --corner ss --at vdd=0.95 --at vdda=0.95 -j 1` |
 | t_ACC | 4.270 ns, 3.854 ns | ss, 0.95 V, 27 C and 125 C | the same run |
-| t_ACC | 2.832 ns | worst at 1.08 V (ss, -40 C) | the README's results run |
-| t_OH | 0.805 ns | ff, 1.32 V, -40 C | the README's results run |
+| t_ACC | 2.832 ns | worst at 1.08 V (ss, -40 C) | the datasheet's results run |
+| t_OH | 0.805 ns | ff, 1.32 V, -40 C | the datasheet's results run |
 
 The self-test flow takes t_ACC at the lowest supply, 4.603 ns, as the late input delay of
 mem_q, and t_OH as its early one. The worst setup and hold above are the output delays of

@@ -3,7 +3,7 @@
 Figures: `signoff sim signoff/pharam.toml model --corner C -j 2` at each of the five corners,
 at the conditions of `model_access_error` (1.08 V, -40 and 125 C). The transistor access is
 the whole macro with the extracted column in all 16 columns, the model's terms come from the
-block runs listed in the README, and the prediction is the model's. The tt, ss, ff and sf
+block runs listed in the datasheet's Model section, and the prediction is the model's. The tt, ss, ff and sf
 runs were made before the read cell was held by a source in the current operating points.
 The fs runs came after that change, and at fs, -40 C it left every figure the same.
 
