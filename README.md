@@ -42,7 +42,6 @@ every specification row with its figure and the run that made it, and the layout
    RWL[15:0]
 ```
 
-
 ## Status
 
 The figures below come from one whole `make test`, run by `.ci/run` on a fresh clone of
@@ -76,7 +75,7 @@ LVS. The run took 3083 s of wall time and 368.9 CPU minutes on 8 cores.
 Two items stay open in `signoff/pending`:
 
 - `ci_cpu_budget`. The run took 368.9 CPU minutes against a budget of 250, most of it in the
-  eleven whole-macro checkerboards (about 19 CPU minutes each). The attempts and their
+  eleven whole-macro checkerboards (about 15 CPU minutes each). The attempts and their
   figures are in `doc/notes/ci-cpu-budget.md`.
 - `pharam:faults:pullup_width_slip`. This planted write fault voids runs instead of missing its
   row, so it counts as not caught. It stays in as a listed miss beside the header fault that a
