@@ -12,6 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pharam import netlist  # noqa: E402
 DESIGN = "pharam_bist"
 PLATFORM = "ihp-sg13g2"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
@@ -26,14 +29,11 @@ class FlowError(RuntimeError):
 
 
 def subcircuit_ports(text, name):
-    """Ports of one subcircuit in a SPICE netlist, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = [line.split()[2:] for line in joined.splitlines()
-             if line.lower().startswith(".subckt") and len(line.split()) > 1
-             and line.split()[1].lower() == name.lower()]
-    if not found:
-        raise FlowError(f"no subcircuit {name} in the netlist")
-    return [port for port in found[-1] if "=" not in port]
+    """Ports of one subcircuit in a SPICE netlist."""
+    try:
+        return netlist.subcircuit_ports(text, name)
+    except netlist.NetlistError as error:
+        raise FlowError(str(error)) from error
 
 
 def pin_counts(text):

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import klayout.db as db
 
+from pharam import netlist as spice
+
 # SG13G2 drawing layers
 LAYERS = {
     "Activ": (1, 0),
@@ -166,23 +168,15 @@ def wide_space_slack(layout, cell):
     return min(smallest - rule for _, _, rule, smallest, _ in found)
 
 
-def subcircuit_ports(netlist, name):
-    """Port names of one subcircuit in a SPICE netlist."""
-    path = Path(netlist)
+def subcircuit_ports(path, name):
+    """Port names of one subcircuit in a SPICE netlist file."""
+    path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such netlist")
-    words = None
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if words is not None:
-            if fields[:1] != ["+"]:
-                break
-            words += fields[1:]
-        elif len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            words = fields[2:]
-    if words is None:
-        raise LayoutError(f"{path}: no subcircuit {name}")
-    return [word for word in words if "=" not in word]
+    try:
+        return spice.subcircuit_ports(path.read_text(), name)
+    except spice.NetlistError as error:
+        raise LayoutError(f"{path}: {error}") from error
 
 
 def metal_labels(layout, cell):

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pharam import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 
 MODEL = "rtl/pharam.sv"
@@ -35,22 +37,10 @@ def read(path):
 
 def subcircuit_ports(text, name):
     """Port names of one subcircuit in a SPICE netlist, in order."""
-    words = None
-    for line in text.splitlines():
-        fields = line.split()
-        if words is not None:
-            if fields[:1] != ["+"]:
-                break
-            words += fields[1:]
-        elif len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            words = fields[2:]
-    if words is None:
-        raise SelftestError(f"no subcircuit {name}")
-    ports = []
-    for word in words:
-        if word.lower() == "params:" or "=" in word:
-            break
-        ports.append(word)
+    try:
+        ports = netlist.subcircuit_ports(text, name)
+    except netlist.NetlistError as error:
+        raise SelftestError(str(error)) from error
     if not ports:
         raise SelftestError(f"subcircuit {name} has no ports")
     return ports
