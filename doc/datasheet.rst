@@ -102,7 +102,7 @@ Operating conditions
 
 The clock frequencies are those at which the checkerboard was written and read back without
 error at every corner. At 0.95 V the access bench also read correctly at 100 MHz at ss and
--40 C (4.60 ns), but only the 25 MHz checkerboard binds there.
+-40 C (4.60 ns, ``make access-sweep``, extracted column), but only the 25 MHz checkerboard binds there.
 
 Operation
 ---------

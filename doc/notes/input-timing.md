@@ -75,3 +75,11 @@ bracket, and a group's figure is the worse of rising and falling data over all i
 
 The search takes about 11.7 CPU minutes at ss, 0.95 V and about 9 at ff, about 41 CPU
 minutes for the table. It is not part of `make test`.
+
+## What failed on the way
+
+The first `make input-timing` stopped at ff. In a hold test whose data moved before the
+clock edge, the flip-flop captured the new value, so Q never made the edge that the deck
+timed, and the failed measure was reported as a broken run instead of a failed test. The
+deck now counts a missing output edge under test as a failed test, and the ff search was run
+again (17.8 CPU minutes). The ss figures of the earlier run came out the same.
