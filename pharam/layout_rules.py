@@ -40,8 +40,9 @@ WIDE_RULES = [
 # Spaces are searched up to this far beyond each rule
 SEARCH_UM = 1.0
 
-# Grid of the N+ sampling; the farthest point is found within half a diagonal of it
+# Grid of the N+ sampling, and the bound to which the farthest point is refined
 SAMPLE_UM = 0.05
+REFINE_UM = 0.001
 
 
 class LayoutError(Exception):
@@ -83,16 +84,21 @@ def boxes(area, what):
     return np.array(result, dtype=float).reshape(-1, 4)
 
 
-def sample_points(area_boxes, dbu, step_um=SAMPLE_UM):
-    """Grid points over every rectangle, its edges and corners included, in database units."""
+def sample_cells(area_boxes, dbu, step_um=SAMPLE_UM):
+    """Cells of at most step_um a side that tile every rectangle, as centres and half sizes in
+    database units."""
     step = step_um / dbu
-    points = []
+    centres, halves = [], []
     for left, bottom, right, top in area_boxes:
-        xs = np.linspace(left, right, max(2, int(np.ceil((right - left) / step)) + 1))
-        ys = np.linspace(bottom, top, max(2, int(np.ceil((top - bottom) / step)) + 1))
+        columns = max(1, int(np.ceil((right - left) / step)))
+        rows = max(1, int(np.ceil((top - bottom) / step)))
+        half_x, half_y = (right - left) / columns / 2, (top - bottom) / rows / 2
+        xs = left + half_x * (2 * np.arange(columns) + 1)
+        ys = bottom + half_y * (2 * np.arange(rows) + 1)
         grid_x, grid_y = np.meshgrid(xs, ys)
-        points.append(np.column_stack([grid_x.ravel(), grid_y.ravel()]))
-    return np.vstack(points)
+        centres.append(np.column_stack([grid_x.ravel(), grid_y.ravel()]))
+        halves.append(np.tile([half_x, half_y], (grid_x.size, 1)))
+    return np.vstack(centres), np.vstack(halves)
 
 
 def nearest_box_distance(points, tie_boxes, chunk=4096):
@@ -125,13 +131,40 @@ def tie_distance(layout, cell):
         raise LayoutError("no substrate tie")
 
     dbu = layout.dbu
-    points = sample_points(boxes(n_plus, "N+ diffusion"), dbu)
-    distances = nearest_box_distance(points, boxes(ties, "substrate tie"))
-    worst = int(np.argmax(distances))
-    where = points[worst] * dbu
-    print(f"tie distance: {len(points)} N+ points, farthest {distances[worst] * dbu:.3f} um"
+    centres, halves = sample_cells(boxes(n_plus, "N+ diffusion"), dbu)
+    distance, where, cells = farthest_point(centres, halves, boxes(ties, "substrate tie"), REFINE_UM / dbu)
+    where = where * dbu
+    print(f"tie distance: {cells} N+ cells, farthest {distance * dbu:.3f} um"
           f" at ({where[0]:.3f}, {where[1]:.3f})")
-    return distances[worst] * dbu
+    return distance * dbu
+
+
+def farthest_point(centres, halves, tie_boxes, tolerance):
+    """Upper bound of the distance from the cells to the nearest tie, within tolerance of the
+    true maximum, with the point that came closest to it."""
+    # The distance moves by at most the distance moved, so a cell can lie no farther out than
+    # its centre's distance plus its half diagonal. A cell that could still beat the farthest
+    # centre found is split in four until the bound is within the tolerance.
+    best, where, ceiling, visited = -np.inf, None, -np.inf, 0
+    while len(centres):
+        visited += len(centres)
+        distances = nearest_box_distance(centres, tie_boxes)
+        index = int(np.argmax(distances))
+        if distances[index] > best:
+            best, where = distances[index], centres[index]
+
+        # drop the cells that cannot beat the farthest centre
+        bounds = distances + np.hypot(halves[:, 0], halves[:, 1])
+        open_cells = bounds > best + tolerance
+        if (~open_cells).any():
+            ceiling = max(ceiling, bounds[~open_cells].max())
+
+        # split the others in four
+        centres, halves = centres[open_cells], halves[open_cells] / 2
+        offsets = np.array([[-1, -1], [-1, 1], [1, -1], [1, 1]])
+        centres = (centres[:, None, :] + offsets[None, :, :] * halves[:, None, :]).reshape(-1, 2)
+        halves = np.repeat(halves, 4, axis=0)
+    return ceiling, where, visited
 
 
 def wide_spaces(layout, cell, rules=WIDE_RULES):
@@ -146,15 +179,23 @@ def wide_spaces(layout, cell, rules=WIDE_RULES):
             if wide.is_empty():
                 continue
 
-            # facing edges of the layer and its wide part, over a run longer than the rule's
+            # spaces and notches of the layer, kept where a wide part faces over the run
+            # The kit's deck checks the layer against its wide part and so misses a space
+            # whose both sides are wide. The space is measured on the layer itself instead.
             reach = int(round((space + SEARCH_UM) / dbu))
             longer = int(round(run / dbu)) + 1
-            pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None,
-                                           longer, None)
-            spaces = [pair.distance() * dbu for pair in pairs.each()]
+            pairs = metal.space_check(reach, False, db.Metrics.Projection, None, longer, None)
+            outline = wide.edges()
+            spaces = [pair.distance() * dbu for pair in pairs.each()
+                      if max(on_outline(pair.first, outline), on_outline(pair.second, outline)) >= longer]
             smallest = min(spaces) if spaces else space + SEARCH_UM
             found.append((name, layer, space, smallest, bool(spaces)))
     return found
+
+
+def on_outline(edge, outline):
+    """Length of an edge that lies on the outline, in database units."""
+    return (db.Edges([edge]) & outline).length()
 
 
 def wide_space_slack(layout, cell):

@@ -87,6 +87,15 @@ def test_tie_without_contact_is_no_tie(tmp_path):
     assert distance(path) == pytest.approx(34.0 - 1.0, abs=0.01)
 
 
+@pytest.mark.parametrize("far", [20.015, 19.985, 7.333])
+def test_tie_distance_is_never_below_the_farthest_point(tmp_path, far):
+    # N+ bar between two ties, farthest from both at its middle, off the sampling grid
+    shapes = tie(-1.0, 0.0) + n_plus(0.5, 0.0, 2 * far - 1.0) + tie(2 * far, 0.0)
+    path = make_layout(shapes, tmp_path)
+    found = distance(path)
+    assert far <= found <= far + layout_rules.REFINE_UM + 1e-9
+
+
 def test_no_tie_fails(tmp_path):
     path = make_layout(n_plus(0.0, 0.0), tmp_path)
     with pytest.raises(LayoutError, match="no substrate tie"):
@@ -112,6 +121,45 @@ def line_pair(layer, width, space, run, neighbour_width=0.2):
 def test_wide_space_either_side_of_the_rule(tmp_path, layer, width, rule, offset):
     path = make_layout(line_pair(layer, width, rule + offset, 2.0), tmp_path)
     assert slack(path) == pytest.approx(offset, abs=1e-6)
+
+
+def wide_pair(layer, width, space, run):
+    """Two wide lines side by side over a parallel run."""
+    return [(layer, 0.0, 0.0, width, run + 2.0),
+            (layer, width + space, 1.0, 2 * width + space, 1.0 + run)]
+
+
+def notch(layer, arm, space, depth):
+    """A U of one polygon, its arms wide and the notch between them."""
+    right = 2 * arm + space
+    return [(layer, 0.0, 0.0, right, arm), (layer, 0.0, 0.0, arm, arm + depth),
+            (layer, arm + space, 0.0, right, arm + depth)]
+
+
+@pytest.mark.parametrize("layer, rule", [("Metal1", 0.22), ("Metal4", 0.24)])
+@pytest.mark.parametrize("offset", [-0.01, 0.01])
+@pytest.mark.parametrize("shape", [wide_pair, notch])
+def test_both_sides_wide_either_side_of_the_rule(tmp_path, layer, rule, offset, shape):
+    path = make_layout(shape(layer, 0.5, rule + offset, 1.01), tmp_path)
+    assert slack(path) == pytest.approx(offset, abs=1e-6)
+
+
+@pytest.mark.parametrize("shape", [wide_pair, notch])
+def test_both_sides_wide_at_the_kit_blind_spot(tmp_path, shape):
+    path = make_layout(shape("Metal1", 0.5, 0.20, 1.01), tmp_path)
+    assert slack(path) == pytest.approx(-0.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("shape", [wide_pair, notch])
+def test_both_sides_wide_short_run_is_not_counted(tmp_path, shape):
+    path = make_layout(shape("Metal2", 0.5, 0.20, 1.0), tmp_path)
+    assert slack(path) == pytest.approx(layout_rules.SEARCH_UM, abs=1e-6)
+
+
+def test_narrow_notch_in_a_wide_line_is_not_counted(tmp_path):
+    # the arms are narrow, only the base of the U is wide, and it runs across the notch
+    path = make_layout(notch("Metal1", 0.2, 0.20, 2.0) + [("Metal1", 0.0, -0.5, 0.6, 0.0)], tmp_path)
+    assert slack(path) == pytest.approx(layout_rules.SEARCH_UM, abs=1e-6)
 
 
 def test_line_at_the_width_is_not_wide(tmp_path):
