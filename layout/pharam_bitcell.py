@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layers import ACTIV, CONT, GATPOLY, LABEL, METAL1, METAL2, NWELL, PSD, VIA1
+
 # Abutment box (um), origin at its lower left corner
 WIDTH = 2.90
 HEIGHT = 3.53
@@ -36,16 +38,6 @@ EDGE_OVERHANG = 0.15
 
 NAME = "pharam_bitcell"
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
-
 CONTACT = 0.16
 VIA = 0.19
 GATE_LENGTH = 0.13
@@ -72,6 +64,14 @@ RBL_DX = 0.85
 NMOS_END = 1.335
 PMOS_END = 0.825
 READ_LEFT, READ_RIGHT = -0.15, 1.00
+
+# Half width of the VSS and VDDA landings between the latch gates, alike so that each
+# crossing track has the same supply edge beside it
+LANDING = 0.215
+
+# QB's gate runs down beside the read stack as Q's does to RD, to load both nodes alike.
+# It stops 0.10 um above the substrate tie's diffusion (Gat.d).
+QB_GATE_BOTTOM = 0.25
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -137,7 +137,7 @@ def draw(layout):
     # Draw the gates, all vertical
     half = GATE_LENGTH / 2
     gate_top = pmos_top + 0.18
-    box(cell, GATPOLY, at(-PD_DX) - half, NMOS_BOTTOM - 0.18, at(-PD_DX) + half, gate_top)
+    box(cell, GATPOLY, at(-PD_DX) - half, QB_GATE_BOTTOM, at(-PD_DX) + half, gate_top)
     box(cell, GATPOLY, at(PD_DX) - half, READ_BOTTOM - 0.18, at(PD_DX) + half, gate_top)
     box(cell, GATPOLY, at(RA_DX) - half, READ_BOTTOM - 0.18, at(RA_DX) + half, RWL_Y + 0.15)
     for dx in (-AX_DX, AX_DX):
@@ -150,9 +150,13 @@ def draw(layout):
     # The RA pad grows away from RD only, so the 0.18 um gap between the two gates holds.
     box(cell, GATPOLY, at(RA_DX) - half, RWL_Y - 0.15, at(RA_DX) - half + 0.30, RWL_Y + 0.15)
     square(cell, CONT, at(RA_DX) - half + 0.15, RWL_Y, CONTACT)
-    square(cell, GATPOLY, at(PD_DX), LOWER_TRACK_Y, 0.30)
+
+    # Pad both latch gates alike across the two crossing tracks
+    # One pad spans both tracks on each gate, so the two halves see the same poly beside their
+    # channels. It is contacted on Q's track on one side and on QB's track on the other.
+    for dx in (-PD_DX, PD_DX):
+        box(cell, GATPOLY, at(dx) - 0.15, LOWER_TRACK_Y - 0.15, at(dx) + 0.15, UPPER_TRACK_Y + 0.15)
     square(cell, CONT, at(PD_DX), LOWER_TRACK_Y, CONTACT)
-    square(cell, GATPOLY, at(-PD_DX), UPPER_TRACK_Y, 0.30)
     square(cell, CONT, at(-PD_DX), UPPER_TRACK_Y, CONTACT)
 
     # Cross-couple the latch: Q strap and route to the Q gate, QB likewise
@@ -163,13 +167,13 @@ def draw(layout):
     box(cell, METAL1, at(-PD_DX) - 0.13, UPPER_TRACK_Y - 0.08, at(Q_DX) + 0.08, UPPER_TRACK_Y + 0.08)
 
     # Connect VDDA and the read stack's VSS to their rails
-    box(cell, METAL1, at(-0.13), PMOS_Y - 0.08, at(0.13), VDDA_Y)
+    box(cell, METAL1, at(-LANDING), PMOS_Y - 0.08, at(LANDING), VDDA_Y)
     box(cell, METAL1, at(-0.08), VSS_Y, at(0.08), READ_Y + 0.13)
 
     # Land the bitlines and the VSS strap on the diffusion contacts
     box(cell, METAL1, at(WBL_DX) - 0.145, NMOS_Y - 0.105, at(WBL_DX) + 0.145, NMOS_Y + 0.215)
     box(cell, METAL1, at(-WBL_DX) - 0.145, NMOS_Y - 0.105, at(-WBL_DX) + 0.145, NMOS_Y + 0.215)
-    box(cell, METAL1, at(-0.415), NMOS_Y - 0.105, at(0.415), NMOS_Y + 0.105)
+    box(cell, METAL1, at(-LANDING), NMOS_Y - 0.105, at(LANDING), NMOS_Y + 0.105)
     box(cell, METAL1, RBL_X - 0.145, READ_Y - 0.13, at(RBL_DX) + 0.13, READ_Y + 0.12)
     for x, y in ((WBL_X, NMOS_Y), (WBLB_X, NMOS_Y), (VSS_X, NMOS_Y), (RBL_X, READ_Y),
                  (VSS_X, VSS_Y), (VDDA_X, VDDA_Y)):
