@@ -32,10 +32,11 @@ set wr_vecnames
 
 * step the array supply down, both sweeps at each step
 * 600 mV to 25 mV; a lobe is under 20 mV at 25 mV
+* 50 points a sweep move no figure by more than 0.6 mV against 200 (note on retention cost).
 let index = 0
 let supply = 0.6
 while index < 24
-  let step = supply / 200
+  let step = supply / 50
   alter Vvdda dc = supply
 
   alter Rforce_q = 10

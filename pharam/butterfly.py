@@ -9,6 +9,8 @@ from pharam.waveform import WaveformError
 SPAN = 0.01          # share of the supply a sweep may stop short of either end
 RIPPLE = 0.01        # share of the supply an output may rise against its trend
 RIPPLE_FLOOR = 1e-3  # volts, for the lowest retention supplies
+LEAKAGE_RISE = 5e-3  # volts, the largest rise taken as bitline leakage
+LEAKAGE_SLOPE = 0.25 # largest gain of a rise taken as bitline leakage
 
 # Lobe names: the state that the lobe's stable point holds
 Q_HIGH = "q1"
@@ -32,9 +34,28 @@ def check_sweep(forced, output, supply, name):
             f"{name}: truncated, sweeps {forced[0]:.4f} to {forced[-1]:.4f} V of {supply:.4f} V")
 
     # monotonic output
-    rise = np.max(output - np.minimum.accumulate(output))
-    if rise > max(RIPPLE * supply, RIPPLE_FLOOR):
+    rise = fold(forced, output, supply)
+    if rise:
         raise WaveformError(f"{name}: non-monotonic, output rises {rise * 1e3:.1f} mV")
+
+
+def fold(forced, output, supply):
+    """Rise of the output against its trend that counts as a fold, in volts, or 0.
+
+    At the lowest retention supplies the leakage from the bitlines at vdd lifts the output
+    by a millivolt or so as the forced node rises. Such a rise is slow, with a gain well under
+    1, while a fold needs a stretch of gain. A rise of up to LEAKAGE_RISE is therefore taken
+    as leakage where the output nowhere rises faster than LEAKAGE_SLOPE times the forced node.
+    """
+    forced = np.asarray(forced, dtype=float)
+    output = np.asarray(output, dtype=float)
+    rise = float(np.max(output - np.minimum.accumulate(output)))
+    if rise <= max(RIPPLE * supply, RIPPLE_FLOOR):
+        return 0.0
+    gain = float(np.max(np.diff(output) / np.diff(forced)))
+    if rise <= LEAKAGE_RISE and gain <= LEAKAGE_SLOPE:
+        return 0.0
+    return rise
 
 
 def rotate(q, qb):

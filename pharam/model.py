@@ -786,9 +786,8 @@ def readable_lobes(q_table, qb_table, name):
     """Both lobes of one cell, or None where a follower curve rises past the tolerance."""
     supply = hold.supply_of(q_table, name)
     for table, follower in ((q_table, "v(qb)"), (qb_table, "v(q)")):
-        output = column(table, follower)
-        rise = np.max(output - np.minimum.accumulate(output))
-        if rise > max(butterfly.RIPPLE * supply, butterfly.RIPPLE_FLOOR):
+        forced = column(table, "v(q)" if follower == "v(qb)" else "v(qb)")
+        if butterfly.fold(forced, column(table, follower), supply):
             return None
     return hold.butterfly_lobes(q_table, qb_table, name)[0]
 

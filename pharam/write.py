@@ -24,10 +24,19 @@ SIDES = {
 FIXED_SIDE = Q_HIGH
 
 START = 0.01         # share of the starting level the bitline must fall before a flip counts
+END = -0.25          # volts, the swept bitline must reach this, below ground
+STEP = 5e-3          # volts, the widest step of the bitline sweep
+RISE = 1e-4          # volts, solver noise on the bitline held at vdd
 
 
 def flip_voltage(table, high, low, bitline):
-    """Bitline voltage where the preset state flips, in volts."""
+    """Bitline voltage where the preset state flips, in volts.
+
+    The bench sweeps the bitline from vdd to below ground in a DC sweep, which holds the
+    preset state until it vanishes, so the flip lies between two points and the midpoint is
+    taken. A cell that still holds at the end of the sweep reads the end, a bound above its
+    true flip voltage, since it can't be written from any bitline level the sweep reached.
+    """
     state = column(table, high) - column(table, low)
     swept = column(table, bitline)
 
@@ -36,15 +45,24 @@ def flip_voltage(table, high, low, bitline):
     if state[0] <= 0.5 * level:
         raise WaveformError(f"{high} not preset high: {high} - {low} = {state[0]:.3f} V at the start")
 
+    # check the sweep
+    if swept[-1] > END:
+        raise WaveformError(f"sweep stops at {bitline} = {swept[-1]:.3f} V, above {END} V")
+    if np.any(np.diff(swept) > RISE):
+        raise WaveformError(f"{bitline} rises during the sweep")
+    falling = swept < swept[0]
+    widest = np.max(-np.diff(swept)[falling[1:]], initial=0.0)
+    if widest > STEP:
+        raise WaveformError(f"{bitline} steps {widest * 1e3:.1f} mV, more than {STEP * 1e3:.0f} mV")
+
     # find the first crossing
     crossed = np.nonzero((state[:-1] > 0) & (state[1:] <= 0))[0]
     if not len(crossed):
-        raise WaveformError(f"no flip, {bitline} fell to {swept.min():.3f} V")
+        return float(swept[-1])
     index = crossed[0]
-    fraction = state[index] / (state[index] - state[index + 1])
-    voltage = swept[index] + fraction * (swept[index + 1] - swept[index])
+    voltage = 0.5 * (swept[index] + swept[index + 1])
 
-    # reject a flip before the ramp
+    # reject a flip before the sweep
     if voltage >= (1 - START) * swept[0]:
         raise WaveformError(f"flip at the first step, {bitline} = {voltage:.3f} V, the cell was not held")
     return float(voltage)

@@ -112,6 +112,35 @@ def test_ripple_inside_the_tolerance_passes():
     assert lobes[butterfly.Q_HIGH] == pytest.approx(0.45, abs=3e-3)
 
 
+def test_leakage_rise_at_a_low_supply_passes():
+    # a 25 mV step where leakage lifts the output by 1 mV at a gain of 0.07, as measured
+    supply = 0.025
+    forced = np.linspace(0.0, supply, 201)
+    lifted = 0.029 + 0.07 * np.minimum(forced, 0.015)
+    print(f"rise {np.ptp(lifted) * 1e3:.2f} mV")
+    assert butterfly.fold(forced, lifted, supply) == 0.0
+    butterfly.check_sweep(forced, lifted, supply, "leakage")
+
+
+def test_fold_of_a_few_millivolts_at_a_low_supply_fails():
+    # a rise of 2 mV, made in a stretch of gain 2
+    supply = 0.025
+    forced = np.linspace(0.0, supply, 201)
+    folded = 0.02 - 0.5 * forced + np.clip(2.5 * (forced - 0.010), 0.0, 0.0025)
+    rise = butterfly.fold(forced, folded, supply)
+    print(f"fold rise {rise * 1e3:.2f} mV")
+    assert rise == pytest.approx(2e-3, abs=1e-4)
+    with pytest.raises(WaveformError, match="non-monotonic"):
+        butterfly.check_sweep(forced, folded, supply, "fold")
+
+
+def test_slow_rise_beyond_the_leakage_bound_fails():
+    supply = 0.1
+    forced = np.linspace(0.0, supply, 201)
+    lifted = 0.02 + 0.2 * forced
+    assert butterfly.fold(forced, lifted, supply) == pytest.approx(0.02, abs=1e-4)
+
+
 def test_sweep_run_backwards_fails():
     drive = inverter(4.0, VDD / 2)
     q_sweep, qb_sweep = sweeps(drive, drive)

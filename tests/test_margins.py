@@ -127,26 +127,26 @@ def test_hold_truncated_sweep_fails(tmp_path, monkeypatch, capsys):
 
 # Write
 
-def write_transient(path, flip_at, side=write.Q_HIGH, held=True, points=2001):
-    """A write record: the swept bitline ramps from VDD to 0 and the cell flips at flip_at volts."""
-    time = np.linspace(0.0, 20e-6, points)
-    ramp = np.clip(VDD * (1 - (time - 1e-6) / 18e-6), 0.0, VDD)
-    flipped = ramp < flip_at if flip_at is not None else np.zeros(points, dtype=bool)
+def write_sweep(path, flip_at, side=write.Q_HIGH, held=True, stop=-0.3, step=2e-3):
+    """A write record: the swept bitline falls from VDD to stop and the cell flips at flip_at volts."""
+    sweep = np.arange(VDD + 0.1, stop - step / 2, -step)
+    ramp = np.minimum(sweep, VDD)
+    flipped = ramp < flip_at if flip_at is not None else np.zeros(len(sweep), dtype=bool)
     high = np.where(flipped, 0.0, VDD)
     if not held:
-        high = np.zeros(points)
+        high = np.zeros(len(sweep))
     low = VDD - high
-    held_line = np.full(points, VDD)
+    held_line = np.full(len(sweep), VDD)
     if side == write.Q_HIGH:
         columns = {"v(q)": high, "v(qb)": low, "v(wbl)": ramp, "v(wblb)": held_line}
     else:
         columns = {"v(q)": low, "v(qb)": high, "v(wbl)": held_line, "v(wblb)": ramp}
-    write_table(path, {"time": time, **columns})
+    write_table(path, {"v-sweep": sweep, **columns})
 
 
 def test_flip_voltage_is_read_on_the_swept_bitline(tmp_path):
     for side, (name, high, low, bitline) in write.SIDES.items():
-        write_transient(tmp_path / name, 0.3, side)
+        write_sweep(tmp_path / name, 0.3, side)
         voltage = write.flip_voltage(read_table(tmp_path / name), high, low, bitline)
         print(f"{side}: flip at {voltage * 1e3:.2f} mV")
         assert voltage == pytest.approx(0.3, abs=2e-3)
@@ -155,16 +155,16 @@ def test_flip_voltage_is_read_on_the_swept_bitline(tmp_path):
 def test_write_reports_the_fixed_side_in_both_orders(tmp_path, monkeypatch, capsys):
     assert write.FIXED_SIDE == write.Q_HIGH
 
-    write_transient(tmp_path / "write_q.txt", 0.45, write.Q_HIGH)
-    write_transient(tmp_path / "write_qb.txt", 0.3, write.Q_LOW)
+    write_sweep(tmp_path / "write_q.txt", 0.45, write.Q_HIGH)
+    write_sweep(tmp_path / "write_qb.txt", 0.3, write.Q_LOW)
     status, figures = run_main(write, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["flip_mv"] == pytest.approx(450.0, abs=2.0)
     assert figures["flip_other_mv"] == pytest.approx(300.0, abs=2.0)
     assert figures["flip_min_mv"] == pytest.approx(300.0, abs=2.0)
 
-    write_transient(tmp_path / "write_q.txt", 0.3, write.Q_HIGH)
-    write_transient(tmp_path / "write_qb.txt", 0.45, write.Q_LOW)
+    write_sweep(tmp_path / "write_q.txt", 0.3, write.Q_HIGH)
+    write_sweep(tmp_path / "write_qb.txt", 0.45, write.Q_LOW)
     status, figures = run_main(write, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["flip_mv"] == pytest.approx(300.0, abs=2.0)
@@ -172,17 +172,42 @@ def test_write_reports_the_fixed_side_in_both_orders(tmp_path, monkeypatch, caps
     assert figures["flip_min_mv"] == pytest.approx(300.0, abs=2.0)
 
 
-def test_write_without_flip_fails(tmp_path, monkeypatch, capsys):
-    write_transient(tmp_path / "write_q.txt", None, write.Q_HIGH)
-    write_transient(tmp_path / "write_qb.txt", 0.3, write.Q_LOW)
+def test_write_below_ground_reads_a_negative_flip(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "write_q.txt", -0.12, write.Q_HIGH)
+    write_sweep(tmp_path / "write_qb.txt", 0.3, write.Q_LOW)
+    status, figures = run_main(write, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["flip_mv"] == pytest.approx(-120.0, abs=2.0)
+    assert figures["flip_min_mv"] == pytest.approx(-120.0, abs=2.0)
+
+
+def test_write_without_flip_reads_the_end_of_the_sweep(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "write_q.txt", None, write.Q_HIGH)
+    write_sweep(tmp_path / "write_qb.txt", 0.3, write.Q_LOW)
+    status, figures = run_main(write, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["flip_mv"] == pytest.approx(-300.0, abs=2.0)
+    assert figures["flip_other_mv"] == pytest.approx(300.0, abs=2.0)
+
+
+def test_write_sweep_that_stops_above_its_end_fails(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "write_q.txt", 0.3, write.Q_HIGH, stop=0.2)
+    write_sweep(tmp_path / "write_qb.txt", 0.3, write.Q_LOW)
     status, figures = run_main(write, tmp_path, monkeypatch, capsys)
     assert status != 0
     assert figures == {}
 
 
+def test_write_coarse_sweep_fails(tmp_path):
+    name, high, low, bitline = write.SIDES[write.Q_HIGH]
+    write_sweep(tmp_path / name, 0.3, write.Q_HIGH, step=20e-3)
+    with pytest.raises(WaveformError, match="steps"):
+        write.flip_voltage(read_table(tmp_path / name), high, low, bitline)
+
+
 def test_write_flip_at_the_first_step_fails(tmp_path, monkeypatch, capsys):
-    write_transient(tmp_path / "write_q.txt", 0.3, write.Q_HIGH)
-    write_transient(tmp_path / "write_qb.txt", VDD + 0.1, write.Q_LOW)
+    write_sweep(tmp_path / "write_q.txt", 0.3, write.Q_HIGH)
+    write_sweep(tmp_path / "write_qb.txt", VDD + 0.1, write.Q_LOW)
     status, figures = run_main(write, tmp_path, monkeypatch, capsys)
     assert status != 0
     assert figures == {}
@@ -190,13 +215,13 @@ def test_write_flip_at_the_first_step_fails(tmp_path, monkeypatch, capsys):
 
 def test_write_from_the_wrong_state_fails(tmp_path):
     name, high, low, bitline = write.SIDES[write.Q_HIGH]
-    write_transient(tmp_path / name, 0.3, write.Q_HIGH, held=False)
+    write_sweep(tmp_path / name, 0.3, write.Q_HIGH, held=False)
     with pytest.raises(WaveformError, match="preset"):
         write.flip_voltage(read_table(tmp_path / name), high, low, bitline)
 
 
 def test_write_missing_or_garbled_table_fails(tmp_path, monkeypatch, capsys):
-    write_transient(tmp_path / "write_q.txt", 0.3, write.Q_HIGH)
+    write_sweep(tmp_path / "write_q.txt", 0.3, write.Q_HIGH)
     status, figures = run_main(write, tmp_path, monkeypatch, capsys)
     assert status != 0
     assert figures == {}

@@ -31,3 +31,15 @@ The header is then off in use, and `header_write` reads 16 wrong bits of 16 at e
 (five header runs, under a minute). The write bench's sensitivity to 'timestep too small'
 near a hard flip is open: a smaller step cap or a retry on a second tolerance would cost
 every one of the 500 runs of each write row.
+
+## With the DC write sweep
+
+The write bench now sweeps the bitline in DC down to -0.3 V, so a cell that the slipped
+pull-up makes hard to write gives a low or negative flip voltage instead of a void run (see
+the note on the write sweep). The cell rows now simulate the extracted bitcell, which has no
+room for a 1.5 um pull-up, so the patch also drops the bitcell's layout key and the benches
+simulate the slipped schematic. On a patched copy, `signoff sim signoff/pharam.toml write
+--corner ss -j 2` gave every one of its 100 runs a figure: Q-side flip voltages from -8.7 to
+147.1 mV, and a mean of 60.0 mV at 125 C and 74.7 mV at -40 C, so `write_margin_mean` is
+missed. `header_gate_slip` drops the header's layout key in the same way, since the drawn
+header is not patched. The fault check of the whole sign-off run is in the README's status.

@@ -32,3 +32,11 @@ diffusion. The macro benches simulate the extracted column, which holds the draw
 times. Moving the cell rows to the extracted cell needs the write bench to survive the flip
 without the step collapsing, and the retention script to tell a 1 mV rise caused by leakage
 from a real fold, before the layout key is added.
+
+## Now
+
+The write bench is a DC sweep that follows the held state (see the note on the write sweep),
+and the retention script takes a slow rise of up to 5 mV as leakage (see the note on
+retention cost). Both failing cases above were run again on the extracted bitcell and gave
+figures. The bitcell has its layout key in `signoff/pharam.toml`, and the hold, write and
+retention rows simulate its extraction.
