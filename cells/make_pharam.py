@@ -10,11 +10,11 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# estimated wire loads outside the drawn columns: Metal2 at about 0.15 fF/um
-# The wordlines and the controls across the columns are in each column's extraction, so
-# only the run from the driving block to the first column is estimated here.
+# estimated wire loads outside the drawn blocks: Metal2 at about 0.15 fF/um
+# The wordlines and the controls across the columns are in each column's extraction, and
+# the decoder abuts the first column with its drivers' wiring in its own extraction, so
+# only the runs from the control block are estimated here.
 WIRE_FF_PER_UM = 0.15
-WORDLINE_UM = 5         # rowdec driver to the first column
 CONTROL_UM = 10         # ctrl to the first column, PRE_B, LAT and WEN_DRV
 DATA_UM = 30            # ctrl flip-flop to its column's D pin, on average
 ADDRESS_UM = 10         # ctrl to rowdec
@@ -62,9 +62,6 @@ def netlist():
     for bit in range(BITS):
         out += wrap(f"Xcol{bit} {bus('wwl', WORDS)} {bus('rwl', WORDS)} pre_b wen_drv dq{bit} lat"
                     f" Q{bit} vdd_i vddav vss_i pharam_column")
-    out += ["", f"* wordlines to the first column, {WORDLINE_UM} um each"]
-    out += [wire(f"wwl{row}", f"wwl{row}", WORDLINE_UM) for row in range(WORDS)]
-    out += [wire(f"rwl{row}", f"rwl{row}", WORDLINE_UM) for row in range(WORDS)]
     out += ["", f"* controls to the columns, {CONTROL_UM} um each"]
     out += [wire(net, net, CONTROL_UM) for net in ("pre_b", "lat", "wen_drv")]
     out += ["", f"* data to the columns, {DATA_UM} um each; address to the decoder, {ADDRESS_UM} um"]

@@ -4,20 +4,24 @@
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS
 
 * invert the address bits
-XA0B a0b A0 VDD VSS sg13g2_inv_1
-XA1B a1b A1 VDD VSS sg13g2_inv_1
-XA2B a2b A2 VDD VSS sg13g2_inv_1
-XA3B a3b A3 VDD VSS sg13g2_inv_1
+* Each complement drives two predecoder inputs and up to 7 fF of wire, so it is an inv_2.
+XA0B a0b A0 VDD VSS sg13g2_inv_2
+XA1B a1b A1 VDD VSS sg13g2_inv_2
+XA2B a2b A2 VDD VSS sg13g2_inv_2
+XA3B a3b A3 VDD VSS sg13g2_inv_2
 
 * predecode A1:A0 and A3:A2 one-hot
-XPL0 pl0 A0 A1 VDD VSS sg13g2_nor2_1
-XPL1 pl1 a0b A1 VDD VSS sg13g2_nor2_1
-XPL2 pl2 A0 a1b VDD VSS sg13g2_nor2_1
-XPL3 pl3 a0b a1b VDD VSS sg13g2_nor2_1
-XPH0 ph0 A2 A3 VDD VSS sg13g2_nor2_1
-XPH1 ph1 a2b A3 VDD VSS sg13g2_nor2_1
-XPH2 ph2 A2 a3b VDD VSS sg13g2_nor2_1
-XPH3 ph3 a2b a3b VDD VSS sg13g2_nor2_1
+* An and2_2 drives each line (11 to 18 fF of wire and four NAND2 inputs) through its own
+* output inverter, because a nor2 pulls the line up through two PMOS in series, too slowly
+* for the wordline clock. The complement goes on A, next to the output, since it arrives last.
+XPL0 pl0 a0b a1b VDD VSS sg13g2_and2_2
+XPL1 pl1 a1b A0 VDD VSS sg13g2_and2_2
+XPL2 pl2 a0b A1 VDD VSS sg13g2_and2_2
+XPL3 pl3 A0 A1 VDD VSS sg13g2_and2_2
+XPH0 ph0 a2b a3b VDD VSS sg13g2_and2_2
+XPH1 ph1 a3b A2 VDD VSS sg13g2_and2_2
+XPH2 ph2 a2b A3 VDD VSS sg13g2_and2_2
+XPH3 ph3 A2 A3 VDD VSS sg13g2_and2_2
 
 * select the row, active low
 XSEL0 sel_b0 pl0 ph0 VDD VSS sg13g2_nand2_1
