@@ -38,3 +38,9 @@ With the extracted column in the macro, the fresh-clone CI run read 18.8 mV at t
 wire on the storage nodes (about 1 fF each in the extraction), which a flipping cell charges
 from the array rail. This was not simulated apart. The row is met with 1.2 mV to spare, so a
 wider header is the first change to make if the array grows.
+
+The header is now 128 um in 64 fingers, with its driver doubled, and the power bench reads
+10.73 mV at tt and 10.19 mV at ff at 1.32 V and 27 C, and 10.51 and 9.80 mV at 125 C, on the
+schematic header (`signoff sim signoff/pharam.toml power --corner tt`, `--corner ff`, with
+`--at temp=125`). The row runs at 27 and 125 C. The drawn header and the rail resistance that
+the extraction leaves out are in the notes on the header layout and on rail resistance.
