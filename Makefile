@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
-.PHONY: all build generate test unit signoff pending typical selftest input-timing flow flow-picture access-sweep model-sweep plots clean
+.PHONY: all build generate test unit signoff pending typical selftest input-timing flow flow-picture pictures access-sweep model-sweep plots clean
 
 all: typical
 
@@ -22,10 +22,12 @@ generate:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# draw the critical column and its bitcell into build/layout
+# draw the column with its bitcell, the row decoder and the header into build/layout
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/pharam_column.py build/layout
+	$(PYTHON_EXE) layout/pharam_rowdec.py build/layout
+	$(PYTHON_EXE) layout/pharam_header.py build/layout
 
 signoff: build layout
 	@for config in $(CONFIGS); do \
@@ -76,6 +78,12 @@ input-timing:
 # self-test flow into build/flow, and the picture of its routed block
 flow:
 	$(PYTHON) flow/run.py
+
+# layout pictures for the datasheet, outside CI
+pictures: layout
+	$(PYTHON_EXE) layout/block_png.py build/layout/pharam_column.gds pharam_column doc/pharam_column.png --side --width 2400 --height 150
+	$(PYTHON_EXE) layout/block_png.py build/layout/pharam_rowdec.gds pharam_rowdec doc/pharam_rowdec.png --side --width 1400 --height 240
+	$(PYTHON_EXE) layout/block_png.py build/layout/pharam_header.gds pharam_header doc/pharam_header.png --side --width 1200 --height 300
 
 flow-picture:
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/ihp-sg13g2/pharam_bist/base/6_final.gds doc/pharam_bist_layout.png

@@ -11,8 +11,9 @@ pauses is delivered with the macro (see ``doc/selftest.rst``).
 
 Every figure below names the run that made it and says what was simulated. "Extracted
 column" means that all 16 columns of the macro are the capacitance-only extraction of the
-drawn critical column, with the control block, the decoder and the header as schematics
-with estimated wire loads. "Model" means the Python model of ``pharam/model.py``.
+drawn critical column. In the whole-macro benches the decoder and the header are their
+capacitance-only extractions too, and the control block is a schematic with estimated wire
+loads. "Model" means the Python model of ``pharam/model.py``.
 
 Pins
 ----
@@ -251,12 +252,14 @@ Margins
 -------
 
 Each bitcell margin is taken over 50 fixed-seed mismatch samples at each corner and at both
-ends of the temperature range, on the schematic bitcell with the junction areas of the drawn
-diffusion. Every sample reports the same side of the cell (the side where Q holds 1), so
+ends of the temperature range, on the capacitance-only extraction of the drawn bitcell. Every sample reports the same side of the cell (the side where Q holds 1), so
 that mismatch spreads the figure both ways instead of being folded by a pick of the smaller
 side. The hold margin is the static noise margin at 1.08 V, the write margin the write
 bitline voltage at which the cell flips at 1.08 V, and the retention voltage the array supply
-at which the smaller lobe of the hold butterfly closes.
+at which the smaller lobe of the hold butterfly closes. The write bench sweeps the bitline in
+DC from VDD to -0.3 V and follows the held state until it vanishes, so a cell that can be
+written only below ground reads a negative flip voltage
+(``doc/notes/write-sweep.md``).
 
 .. include:: margins.rst
 
@@ -334,9 +337,9 @@ Every figure in the table below comes from one whole ``make test``, run by ``.ci
 fresh clone with an empty HOME (of commit 77ac528, 3083 s of wall time and 368.9 CPU minutes on 8 cores). The worst figure of each row is given with the
 condition where it was found. The last column says what was simulated. signoff's own lines
 say "on the schematic" for every row of a configuration of kind models, and its notes list
-the blocks that stayed schematic. The cell benches use the schematic bitcell with the
-junction areas of the drawn diffusion, because on the extracted bitcell 3 of 1,000
-write and retention samples failed numerically (``doc/notes/extracted-bitcell-margins.md``).
+the blocks that stayed schematic. The cell benches simulate the extracted bitcell, the
+whole-macro benches the extracted column, decoder and header, and only the control block
+stays a schematic.
 
 .. include:: results.rst
 
@@ -357,6 +360,24 @@ measures two of the kit's rules on the drawn column. The farthest N+ from a subs
 2.559 um (LU.b, at most 20 um), and the smallest space beside a wide line is 0.480 um more
 than its rule (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). Both are rows of
 ``signoff/pharam_column.toml``.
+
+The row decoder (``layout/pharam_rowdec.py``) places the kit's standard cells turned by 90
+degrees, because their 3.78 um height exceeds the 3.53 um row of bitcells. Each row of cells
+has its own select NAND and two wordline drivers at its height, and the predecoders and the
+clock inverters sit below the rows. It is 12.63 um wide and 89.78 um tall (1,134 um2), abuts
+the first column, and its wordlines leave at the heights of the column's. The picture shows
+it on its side, with the inputs at the left.
+
+.. image:: pharam_rowdec.png
+
+The header (``layout/pharam_header.py``) is a strip 7.80 um wide and 56.48 um tall (440 um2)
+along the array's other edge: 64 fingers of 2 um on a VDDA well, its driver and the discharge
+NMOS below them, and VDDAV and VDDA on wide Metal2 and Metal3 straps.
+
+.. image:: pharam_header.png
+
+Both are clean in the kit's DRC, match their schematics in LVS and pass their own row on the
+extraction (``signoff/pharam_rowdec.toml`` and ``signoff/pharam_header.toml``).
 
 Self-test controller
 --------------------

@@ -215,3 +215,157 @@ single blocks. The figures in the failing cases come from those runs, on the sch
        and CE at ss (0.95 V and 1.08 V, -40 C) and ff (1.32 V, -40 and 125 C). The flow's
        output delays at the mem_* ports are the worst of them.
      - ``make input-timing``, outside CI, and ``doc/notes/input-timing.md``.
+
+Review of the drawn column, the model, the self-test and the datasheet
+----------------------------------------------------------------------
+
+A fresh-clone run, the rebuilt layout, the rule script on small layouts of known answer, the
+self-test on fault cases of known outcome and the model's parts recomputed by hand were read
+together. The failing cases are the review's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - M1
+     - The wide-line space read +1.000 um of slack for two 0.5 um Metal1 lines 0.20 um
+       apart over a 1.01 um run (true -0.020 um), and for a 0.20 um notch in one polygon.
+     - Serious
+     - The space is measured on the metal layer itself, and a pair is kept when either edge
+       lies on the wide part over more than the rule's run
+       (``doc/notes/wide-line-space.md``).
+     - ``tests/test_layout_rules.py``: a wide pair and a notch just inside and just beyond
+       the rule on Metal1 and Metal4, and the review's two cases, which read -0.020 um.
+       ``wide_line_space`` in ``pharam_column.toml``.
+   * - M2
+     - The cell margin rows ran on the schematic bitcell, because on the extracted cell the
+       write ramp stopped at the flip and the retention script refused a 1 mV leakage rise.
+     - Serious
+     - The write bench is a DC sweep from vdd to -0.3 V that follows the held state, so a
+       cell that can't be written reads a low or negative flip voltage
+       (``doc/notes/write-sweep.md``). A rise of up to 5 mV with a gain under 0.25 is taken
+       as leakage, a rise with gain as a fold (``doc/notes/retention-cost.md``). The bitcell
+       has its layout key in ``signoff/pharam.toml``.
+     - ``hold_snm_*``, ``write_margin_*`` and ``retention_*`` on the extracted bitcell at every
+       corner, and the tests of a negative flip, an unflipped cell, a leakage rise and a
+       small fold in ``tests/test_margins.py`` and ``tests/test_butterfly.py``. The planted
+       fault ``pullup_width_slip`` must fail ``write_margin_mean``.
+   * - M3
+     - The model's 15% row cannot catch an error in its bitline term.
+     - Serious
+     - Not built yet: a row that holds the bitline term against the column's own bitline
+       time, and a wordline term in the model.
+     - Stands in ``signoff/pending`` as ``M3``.
+   * - M4
+     - The bit-fail figure has no interval, misses the worst corner and takes a NaN as 0.
+     - Serious
+     - Not built yet: z and an interval for each margin side, the worst corners swept, and
+       non-finite input refused.
+     - Stands in ``signoff/pending`` as ``M4``.
+   * - M5
+     - CI can't land on a 2-core machine, and the tolerances that would cut it move the
+       internal edges.
+     - Serious
+     - Every whole-macro preset sets ``.ic`` on Q alone. The settings measured and not kept
+       are recorded with their edge errors, and the retention bench takes a quarter of its
+       points (``doc/notes/ci-cpu-budget.md``, ``doc/notes/retention-cost.md``).
+     - The CPU minutes that ``.ci/run`` prints. The 250-minute budget stays in
+       ``signoff/pending`` as ``ci_cpu_budget``.
+   * - M6
+     - The tie distance was sampled on a 0.05 um grid, so a bar whose far point is 20.015 um
+       from two ties read 19.990 um.
+     - Minor
+     - The N+ area is split until the figure is within 1 nm above the true distance
+       (``doc/notes/tie-distance.md``).
+     - ``tests/test_layout_rules.py``: the 20.015 um bar reads 20.016 um.
+   * - M7
+     - The latch halves differed in their surroundings (pull-down gate pads 0.07 and 0.41 um
+       from their channels, Q 1.12 fF of wire against 0.86 fF on QB).
+     - Minor
+     - The poly is mirror-symmetric: both pull-down pads sit 0.07 um from their channels and
+       both pull-up pads 0.145 um, and Q and QB carry 1.047 and 1.025 fF. Contacts 0.2 um
+       from the channels need a cell about 0.26 um taller (``doc/notes/latch-symmetry.md``).
+     - ``signoff run signoff/pharam_column.toml`` (DRC, LVS, extraction). The 0.2 um
+       clearance stands in ``signoff/pending`` as ``M7``.
+   * - M8
+     - The bitcell's label Q has the column port's name, no block has a boundary, and ports
+       are labels without pin shapes.
+     - Minor
+     - Comes with the macro's assembly.
+     - Stands in ``signoff/pending`` as ``M8``.
+   * - M9
+     - The self-test passes an unknown read.
+     - Minor
+     - Not built yet: ``!==`` in the compare and an unknown-read case.
+     - Stands in ``signoff/pending`` as ``M9``.
+   * - M10
+     - The behavioural macro model checks no setup, hold or period, and the self-test guide
+       lacks the 0.95 V cycle and the clock relation.
+     - Minor
+     - Not built yet.
+     - Stands in ``signoff/pending`` as ``M10``.
+   * - M11
+     - The datasheet gives no minimum CLK high and low time, and the first cycle after
+       power-up is undefined.
+     - Minor
+     - Not built yet.
+     - Stands in ``signoff/pending`` as ``M11``.
+   * - M12
+     - The bitcell is 10.24 um2, 3.4 times the kit's 6T cell.
+     - Minor
+     - Left as drawn for 256 bits, since a smaller cell matters once the array grows.
+     - Stands in ``signoff/pending`` as ``M12``.
+
+Review of the plan for the whole macro drawn
+--------------------------------------------
+
+The plan for drawing the rest of the macro was read against the cells, the layout scripts,
+the sign-off rules and the stock flow's scripts. The failing cases are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - P1
+     - The area budget of 6,500 um2 could not be met (about 7,650 um2 before straps).
+     - Serious
+     - The budget is 8,000 um2. The decoder is drawn in 1,134 um2 and the header strip in
+       440 um2; the control block and the assembly come next.
+     - Stands in ``signoff/pending`` as ``P1`` until the macro is assembled and its area
+       printed.
+   * - P2
+     - The stock flow removes the delay chain's buffers and buffers clk_buf, so the control
+       block would not match its schematic.
+     - Serious
+     - Comes with the control block's own placement script.
+     - Stands in ``signoff/pending`` as ``P2``.
+   * - P3
+     - The header drop row read 18.8 mV against 20 mV and could not see the drawn rail.
+     - Serious
+     - The header is 128 um in 64 fingers, the row runs at 27 and 125 C, and the rail
+       resistance is computed from the drawn straps and rails with metal's rise at 125 C
+       (``doc/notes/rail-resistance.md``, ``doc/notes/header-layout.md``).
+     - ``header_drop`` (power bench, 1.32 V, tt and ff, 27 and 125 C) plus the hand-computed
+       rail drop, 12.8 mV in all (14.4 mV at the bound). The whole macro drawn comes with
+       the assembly.
+   * - P4
+     - Q has no way out of the macro past the control block.
+     - Serious
+     - Comes with the assembly: Q's path is planned before the control block is placed.
+     - Stands in ``signoff/pending`` as ``P4``.
+   * - P5
+     - The drawn macro adds 15 to 20 CPU minutes to a run that can't land on 2 cores.
+     - Serious
+     - ``.ic`` on Q alone in every whole-macro preset, the retention bench cut to a quarter
+       of its points, and the macro's own row to run at ss only.
+     - The CPU minutes that ``.ci/run`` prints, against the last release's 368.9.

@@ -11,19 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import pharam_bitcell as bitcell  # noqa: E402
 
 # Layers
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-NWELL = (31, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from layers import (ACTIV, CONT, GATPOLY as POLY, LABEL, METAL1, METAL2, METAL3,  # noqa: E402
+                    METAL4, NWELL, PSD, VIA1, VIA2, VIA3)
 
 # Rules in nm, from the SG13G2 layout rules
 CONTACT = 160

@@ -99,3 +99,24 @@ of commit 77ac528 took 3083 s of wall time and 368.9 CPU minutes on 8 cores. Fro
 
 The budget stays open as `ci_cpu_budget`. On a 2-core machine the run would need about 185
 minutes, past CI's 120.
+
+## Operating point and tolerances of the whole macro
+
+ngspice evaluates every PSP103 instance at every Newton iteration, and bypass does not apply
+to them, so the idle cells cost as much as the switching ones: 55 to 60% of each iteration
+of the whole macro goes to the 2,048 cell transistors in the rows that are not accessed. No
+tolerance removes that share, and the settings that cut iterations moved the internal edges:
+
+| Setting, against gear at reltol 1e-4 | Effect | Kept |
+|---|---|---|
+| trtol 14 | about 23% fewer iterations, with trapezoidal integration; clk_pre, PRE_B and the bitline edges moved by 0.24 to 0.38 ns | no |
+| trapezoidal integration | the same edge errors as trtol 14 | no |
+| gear at reltol 2e-3 | edges within 0.06 ns | in the checkerboards only |
+
+Every whole-macro preset now sets `.ic` on Q alone (`pharam/stimulus.py`). The latch settles
+QB in the operating point, and each `.ic` node makes ngspice scan a matrix row at every
+iteration. On the standby bench at tt, 1.2 V (`signoff sim signoff/pharam.toml standby
+--corner tt -j 1`, extracted column, one run of each preset while other runs shared the
+machine), the operating point took 36.5 s with Q and QB set and 21.9 s with Q alone at
+125 C, and 31.2 s against 29.7 s at 27 C. Both presets gave the same leakage to every printed
+digit (1.1996 and 0.0399186 uA).
