@@ -136,7 +136,8 @@ def main(argv):
     if len(argv) < 3:
         sys.exit("usage: python3 -m pharam.datasheet OUT_FOLDER VALUES.csv [VALUES.csv ...]")
     out = Path(argv[1])
-    rows = read_rows(["signoff/pharam.toml", "signoff/pharam_column.toml"])
+    rows = read_rows(["signoff/pharam.toml", "signoff/pharam_column.toml", "signoff/pharam_rowdec.toml",
+                      "signoff/pharam_header.toml"])
     values = read_values(argv[2:])
     (out / "results.rst").write_text(GENERATED + results_table(rows, values))
     (out / "margins.rst").write_text(GENERATED + margin_table(values))

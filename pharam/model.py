@@ -29,7 +29,8 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SAMPLES = 50
 SEED = 1
 WRITE_GROUP = 10          # cells in one write transient
-WRITE_CAP = 50e-9         # step cap of the write ramp, as in the write bench
+WRITE_CAP = 50e-9         # step cap of the write ramp
+RAMP_END = 1e-3           # volts, the write ramp's end at 0 V and the 10 ohm drop
 WRITE_RETRY_CAP = 10e-9
 SWEEP_POINTS = 200        # steps of a butterfly sweep, as in the hold bench
 RETENTION_STEPS = 6       # bisection steps on the array supply
@@ -715,13 +716,13 @@ class Cells:
             "Vhigh high 0 {vdd}",
             pwl_source("wwl_in", "wwl_in", [(0, 0), (2e-9, 0), (2.1e-9, "{vdd}")]),
             *drivers([("wwl", "wwl_in"), ("rwl", "low"), ("rbl", "high")]),
-            "* bitline ramp and preset, as in the write bench",
+            "* bitline ramp to 0 V and preset",
             pwl_source("ramp", "ramp", [(0, "{vdd}"), (3e-9, "{vdd}"), (20003e-9, 0)]),
             pwl_source("preset", "preset", [(0, 1), (1e-9, 1), (1.1e-9, 0)]),
             "Vtarget_q target_q 0 {vdda}",
             "Vtarget_qb target_qb 0 0",
             ".model preset_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
-            "* Sparse and a tight tolerance through the flips, as in the write bench",
+            "* Sparse and a tight tolerance through the flips",
             ".option sparse reltol=1e-4",
         ]
         for k in range(count):
@@ -755,7 +756,7 @@ class Cells:
                 names = [re.sub(r"\((\w+)\)", rf"(\g<1>{k})", node)
                          for node in (high, low, bitline)]
                 try:
-                    sample[side] = write.flip_voltage(tables[side], *names)
+                    sample[side] = write.flip_voltage(tables[side], *names, end=RAMP_END)
                 except WaveformError as error:
                     raise WaveformError(f"{name} cell {k}, side {side}: {error}") from None
             flips.append(sample)
@@ -772,7 +773,7 @@ class Cells:
             # A flip is a fast regenerative event inside a 20 us ramp, and the step can
             # collapse there in a few groups. The same cells are run once more with a finer
             # cap. A flip voltage moves by up to the ramp's fall in one 50 ns step (2.7 mV at
-            # 1.08 V) with the time grid, in the write bench as well.
+            # 1.08 V) with the time grid.
             try:
                 flips += self.write_group(group, count)
             except StepError as error:

@@ -8,9 +8,11 @@ single-ended, precharged, held by a keeper and sensed by a skewed inverter. A PM
 cuts the array supply in power-down, and the data is lost.
 
 The critical column (16 cells, precharge, keeper, sense, output latch, Q driver and write
-driver) is drawn in a klayout.db script, clean in the kit's DRC and in LVS, and every
-whole-macro bench simulates its capacitance-only extraction in all 16 columns. The control
-block, the decoder and the header are schematics with estimated wire loads.
+driver), the row decoder with its wordline drivers and the power-down header are drawn in
+klayout.db scripts, each clean in the kit's DRC and in LVS in a sign-off configuration of its
+own. Every whole-macro bench simulates the capacitance-only extraction of the column (in all
+16 columns), the decoder and the header, and the cell margin benches simulate the extracted
+bitcell. The control block is still a schematic with estimated wire loads.
 
 A March C- self-test controller with two retention pauses (`rtl/pharam_bist.sv`) comes with
 the macro, with a behavioural model of the macro for SoC simulation (`rtl/pharam.sv`). The
@@ -41,6 +43,18 @@ every specification row with its figure and the run that made it, and the layout
    WWL[15:0],       +----------------------------------------+
    RWL[15:0]
 ```
+
+## Layout
+
+The pictures lie on their side, bottom edge at the left. The column is 2.90 by 89.54 um, the
+decoder abuts its left edge with its wordlines at the column's heights, and the header strip
+lies along the array's other edge. `make pictures` draws them from `build/layout/`.
+
+| Block | Size | Picture |
+|---|---|---|
+| Column, 16 bitcells above the periphery | 2.90 x 89.54 um | ![column](doc/pharam_column.png) |
+| Row decoder, rotated kit cells, one driver row per cell row | 12.63 x 89.78 um | ![decoder](doc/pharam_rowdec.png) |
+| Header, 64 fingers of 2 um with its driver | 7.80 x 56.48 um | ![header](doc/pharam_header.png) |
 
 ## Status
 
@@ -97,7 +111,8 @@ failed is on the pending list, and is not a sign-off.
 | Command | What it does |
 |---|---|
 | `make` | runs the typical checkerboard and prints its table |
-| `make layout` | draws the bitcell and the column into `build/layout/` |
+| `make layout` | draws the bitcell, the column, the decoder and the header into `build/layout/` |
+| `make pictures` | draws the layout pictures of the column, the decoder and the header into `doc/` |
 | `make test` | builds the generated netlist, the stimulus and the layout, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make generate` | rewrites `cells/pharam.sp` and `benches/stimulus/` after a change of the macro or a pattern |
 | `make input-timing` | searches the setup and hold of A, D, WE and CE at ss and ff and prints the table, about 41 CPU minutes, not part of `make test` |
@@ -120,8 +135,8 @@ failed is on the pending list, and is not a sign-off.
 | `tb/` | the self-test bench, its decoder-fault wrapper and the reset test |
 | `flow/` | the self-test's flow script, its ORFS configuration, SDC, report script and layout picture script |
 | `benches/` | ngspice decks, one a bench; `benches/stimulus/` is typed out by `pharam/stimulus.py` |
-| `layout/` | klayout.db scripts of the bitcell and the column, and the script of the layout picture |
+| `layout/` | klayout.db scripts of the bitcell, the column, the decoder and the header, their shared layer table, and the script of the layout pictures |
 | `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the input timing search, the layout rule script; the model and its sweep; the datasheet tables and plots |
 | `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | `pharam.toml` (the macro, kind models), `pharam_column.toml` (the drawn column, kind analog), the copy of the locked rows, and the pending list |
+| `signoff/` | `pharam.toml` (the macro, kind models), `pharam_column.toml`, `pharam_rowdec.toml` and `pharam_header.toml` (the drawn blocks, kind analog), the copy of the locked rows, and the pending list |
 | `doc/` | the datasheet and its plots, the self-test guide, the design review table, the design notes, and the recorded sweeps |
