@@ -29,9 +29,8 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SAMPLES = 50
 SEED = 1
 WRITE_GROUP = 10          # cells in one write transient
-WRITE_CAP = 50e-9         # step cap of the write ramp
-RAMP_END = 1e-3           # volts, the write ramp's end at 0 V and the 10 ohm drop
-WRITE_RETRY_CAP = 10e-9
+WRITE_STEP = 2e-3         # volts, bitline step of the write sweep, as in the write bench
+WRITE_STOP = -0.3         # volts, end of the write sweep, below ground
 SWEEP_POINTS = 200        # steps of a butterfly sweep, as in the hold bench
 RETENTION_STEPS = 6       # bisection steps on the array supply
 RETENTION_STEP = 0.025    # the supply step of the retention bench
@@ -704,26 +703,26 @@ class Cells:
 
     # write
 
-    def write_group(self, group, count, cap=WRITE_CAP):
-        """Flip voltage of both sides for one group of cells."""
+    def write_group(self, group, count):
+        """Flip voltage of both sides for one group of cells, from a DC sweep of the
+        bitlines as in the write bench."""
         seed = self.seed + 1 + group
         name = f"write{group}"
         lines = self.head(f"pharam model: write flips, group {group}", seed) + [
             ".csparam vdda={vdda}",
+            ".csparam start={vdd + 0.1}",
+            f".csparam stop={WRITE_STOP}",
             "Vbench vbench 0 {vdd}",
             "Vvdda vdda 0 {vdda}",
             "Vlow low 0 0",
             "Vhigh high 0 {vdd}",
-            pwl_source("wwl_in", "wwl_in", [(0, 0), (2e-9, 0), (2.1e-9, "{vdd}")]),
-            *drivers([("wwl", "wwl_in"), ("rwl", "low"), ("rbl", "high")]),
-            "* bitline ramp to 0 V and preset",
-            pwl_source("ramp", "ramp", [(0, "{vdd}"), (3e-9, "{vdd}"), (20003e-9, 0)]),
-            pwl_source("preset", "preset", [(0, 1), (1e-9, 1), (1.1e-9, 0)]),
+            *drivers([("wwl", "high"), ("rwl", "low"), ("rbl", "high")]),
+            "* bitline sweep and preset, as in the write bench",
+            "Vsweep sweep 0 0",
+            "Bramp ramp 0 V = min(v(sweep), {vdd})",
             "Vtarget_q target_q 0 {vdda}",
             "Vtarget_qb target_qb 0 0",
-            ".model preset_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
-            "* Sparse and a tight tolerance through the flips",
-            ".option sparse reltol=1e-4",
+            ".model preset_switch sw vt={vdd + 0.05} vh=0 ron=100 roff=1e12",
         ]
         for k in range(count):
             lines += [
@@ -733,18 +732,19 @@ class Cells:
                 f"Rwblb_ramp{k} ramp wblb{k} 1e12",
                 f"Rwblb_hold{k} hold{k} wblb{k} 10",
                 f"Xcell{k} wwl rwl wbl{k} wblb{k} rbl q{k} qb{k} vdda 0 pharam_bitcell",
-                f"Spreset_q{k} target_q q{k} preset 0 preset_switch",
-                f"Spreset_qb{k} target_qb qb{k} preset 0 preset_switch",
+                f"Spreset_q{k} target_q q{k} sweep 0 preset_switch",
+                f"Spreset_qb{k} target_qb qb{k} sweep 0 preset_switch",
             ]
         vectors = " ".join(f"v(q{k}) v(qb{k}) v(wbl{k}) v(wblb{k})" for k in range(count))
+        step = f"-{WRITE_STEP:g}"
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"save {vectors}",
-                  f"tran 10n 20010n 0 {cap:g}", f"wrdata {name}_q.txt {vectors}",
+                  f"dc Vsweep $&start $&stop {step}", f"wrdata {name}_q.txt {vectors}",
                   "alter Vtarget_q dc = 0", "alter Vtarget_qb dc = $&vdda"]
         for k in range(count):
             lines += [f"alter Rwbl_ramp{k} = 1e12", f"alter Rwbl_hold{k} = 10",
                       f"alter Rwblb_ramp{k} = 10", f"alter Rwblb_hold{k} = 1e12"]
-        lines += [f"tran 10n 20010n 0 {cap:g}", f"wrdata {name}_qb.txt {vectors}", ".endc", ".end"]
+        lines += [f"dc Vsweep $&start $&stop {step}", f"wrdata {name}_qb.txt {vectors}", ".endc", ".end"]
         simulate(self.folder, name, "\n".join(lines) + "\n")
 
         flips = []
@@ -756,31 +756,19 @@ class Cells:
                 names = [re.sub(r"\((\w+)\)", rf"(\g<1>{k})", node)
                          for node in (high, low, bitline)]
                 try:
-                    sample[side] = write.flip_voltage(tables[side], *names, end=RAMP_END)
+                    sample[side] = write.flip_voltage(tables[side], *names)
                 except WaveformError as error:
                     raise WaveformError(f"{name} cell {k}, side {side}: {error}") from None
             flips.append(sample)
         return flips
 
     def write(self):
-        """Flip voltages of every cell, and the number of groups run a second time."""
+        """Flip voltages of every cell, and the number of groups run a second time, which
+        the DC sweep leaves at 0."""
         flips = []
-        reruns = 0
         for group, start in enumerate(range(0, self.samples, WRITE_GROUP)):
-            count = min(WRITE_GROUP, self.samples - start)
-
-            # rerun a group whose step collapsed at a flip
-            # A flip is a fast regenerative event inside a 20 us ramp, and the step can
-            # collapse there in a few groups. The same cells are run once more with a finer
-            # cap. A flip voltage moves by up to the ramp's fall in one 50 ns step (2.7 mV at
-            # 1.08 V) with the time grid.
-            try:
-                flips += self.write_group(group, count)
-            except StepError as error:
-                print(f"model: {error}, run again with a {WRITE_RETRY_CAP * 1e9:g} ns cap")
-                reruns += 1
-                flips += self.write_group(group, count, WRITE_RETRY_CAP)
-        return flips, reruns
+            flips += self.write_group(group, min(WRITE_GROUP, self.samples - start))
+        return flips, 0
 
 
 def readable_lobes(q_table, qb_table, name):

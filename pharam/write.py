@@ -29,14 +29,13 @@ STEP = 5e-3          # volts, the widest step of the bitline sweep
 RISE = 1e-4          # volts, solver noise on the bitline held at vdd
 
 
-def flip_voltage(table, high, low, bitline, end=END):
+def flip_voltage(table, high, low, bitline):
     """Bitline voltage where the preset state flips, in volts.
 
     The bench sweeps the bitline from vdd to below ground in a DC sweep, which holds the
     preset state until it vanishes, so the flip lies between two points and the midpoint is
     taken. A cell that still holds at the end of the sweep reads the end, a bound above its
     true flip voltage, since it can't be written from any bitline level the sweep reached.
-    The model's transient ramp stops at 0 V and passes its own end.
     """
     state = column(table, high) - column(table, low)
     swept = column(table, bitline)
@@ -47,8 +46,8 @@ def flip_voltage(table, high, low, bitline, end=END):
         raise WaveformError(f"{high} not preset high: {high} - {low} = {state[0]:.3f} V at the start")
 
     # check the sweep
-    if swept[-1] > end:
-        raise WaveformError(f"sweep stops at {bitline} = {swept[-1]:.3f} V, above {end} V")
+    if swept[-1] > END:
+        raise WaveformError(f"sweep stops at {bitline} = {swept[-1]:.3f} V, above {END} V")
     if np.any(np.diff(swept) > RISE):
         raise WaveformError(f"{bitline} rises during the sweep")
     falling = swept < swept[0]

@@ -198,15 +198,6 @@ def test_write_sweep_that_stops_above_its_end_fails(tmp_path, monkeypatch, capsy
     assert figures == {}
 
 
-def test_write_ramp_to_ground_reads_with_its_own_end(tmp_path):
-    name, high, low, bitline = write.SIDES[write.Q_HIGH]
-    write_sweep(tmp_path / name, 0.3, write.Q_HIGH, stop=0.0)
-    with pytest.raises(WaveformError, match="above"):
-        write.flip_voltage(read_table(tmp_path / name), high, low, bitline)
-    voltage = write.flip_voltage(read_table(tmp_path / name), high, low, bitline, end=0.0)
-    assert voltage == pytest.approx(0.3, abs=2e-3)
-
-
 def test_write_coarse_sweep_fails(tmp_path):
     name, high, low, bitline = write.SIDES[write.Q_HIGH]
     write_sweep(tmp_path / name, 0.3, write.Q_HIGH, step=20e-3)

@@ -47,3 +47,9 @@ Over the 50 samples at each temperature:
 | 125 C | 377.61 mV | 377.18 mV | 19.45 mV | 2.0 mV |
 
 Both sides of one run take about 0.4 s of CPU against 0.35 s for the transient.
+
+The model's own write run (`pharam/model.py`) measured its ten cells a group in the same
+20 us transient ramp. With the bitcell's layout key it simulates the extracted cell too, and
+in the fresh-clone run one of its groups at ss, -40 C, 1.08 V stopped with 'timestep too
+small'. Its retry with a finer cap went through, but the run was void. The model's write is
+now the same DC sweep as the bench, with its ten cells in one deck, and no retry is left.
