@@ -28,7 +28,9 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Monte Carlo
 SAMPLES = 50
 SEED = 1
-WRITE_GROUP = 10          # cells in one write transient
+# One cell a write sweep. With ten cells in one DC sweep, the first flip sent ngspice into
+# gmin stepping, which flipped every other cell at the same point.
+WRITE_GROUP = 1
 WRITE_STEP = 2e-3         # volts, bitline step of the write sweep, as in the write bench
 WRITE_STOP = -0.3         # volts, end of the write sweep, below ground
 SWEEP_POINTS = 200        # steps of a butterfly sweep, as in the hold bench
@@ -705,7 +707,7 @@ class Cells:
 
     def write_group(self, group, count):
         """Flip voltage of both sides for one group of cells, from a DC sweep of the
-        bitlines as in the write bench."""
+        bitline as in the write bench."""
         seed = self.seed + 1 + group
         name = f"write{group}"
         lines = self.head(f"pharam model: write flips, group {group}", seed) + [

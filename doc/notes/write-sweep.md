@@ -53,3 +53,10 @@ The model's own write run (`pharam/model.py`) measured its ten cells a group in 
 in the fresh-clone run one of its groups at ss, -40 C, 1.08 V stopped with 'timestep too
 small'. Its retry with a finer cap went through, but the run was void. The model's write is
 now the same DC sweep as the bench, with its ten cells in one deck, and no retry is left.
+
+The first DC version of the model swept ten cells in one deck. At ss, -40 C, 1.08 V every
+cell of a group flipped at the same 330.1 mV, and the sigma fell to 12.9 mV: the first flip
+sent ngspice into gmin stepping, which landed every other cell in its flipped state. The
+model now sweeps one cell a deck, and reads a mean of 312.7 mV and a sigma of 20.3 mV there
+(`signoff sim signoff/pharam.toml model --corner ss --at temp=-40 --at vdd=1.08 --at
+vdda=1.08`), against 313.1 and 20.5 mV from the write bench.
