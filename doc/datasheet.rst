@@ -103,7 +103,7 @@ Operating conditions
 
 The clock frequencies are those at which the checkerboard was written and read back without
 error at every corner. At 0.95 V the access bench also read correctly at 100 MHz at ss and
--40 C (4.60 ns, ``make access-sweep``, extracted column), but only the 25 MHz checkerboard binds there.
+-40 C (4.60 ns, ``make access-sweep``, extracted column, schematic decoder), but only the 25 MHz checkerboard binds there.
 
 Operation
 ---------
@@ -157,51 +157,51 @@ sg13g2_buf_2 with 100 ps edges and every Q loaded by 10 fF of wire and a kit fli
    * - Read access, CLK to Q
      - t_ACC
      -
-     - 2.832 ns
+     - 2.885 ns
      - 1.08 V, -40 and 125 C, every corner (worst ss, -40 C)
-     - access, extracted column
+     - access, extracted column, decoder and header
    * - Read access, CLK to Q
      - t_ACC
      -
      - 4.603 ns
      - 0.95 V, ss, -40 C
-     - access sweep, extracted column
+     - access sweep, extracted column, schematic decoder and header
    * - Output hold, CLK to the first change of Q
      - t_OH
-     - 0.805 ns
+     - 0.801 ns
      -
      - every corner at 1.08 V, and ff at 1.32 V, -40 C (worst)
-     - access, extracted column
+     - access, extracted column, decoder and header
    * - Input setup, A, D, WE and CE to CLK
      - t_S
      - 0.111 ns
      -
      - ss and ff, 0.95 to 1.32 V (worst ss, 0.95 V, -40 C)
-     - input timing search, schematic control block
+     - input timing search, schematic control block and decoder
    * - Input hold, CLK to A, D, WE and CE
      - t_H
      - 0.199 ns
      -
      - as above
-     - input timing search, schematic control block
+     - input timing search, schematic control block and decoder
    * - Clock period
      - t_CYC
      - 10 ns
      -
      - 1.08 to 1.32 V (40 ns at 0.95 V)
-     - checkerboard, extracted column
+     - checkerboard, extracted column, decoder and header
    * - Power-down recovery, PD falling to CLK rising
      - t_PDR
      - 1 ns
      -
      - every corner
-     - wake, extracted column
+     - wake, extracted column, decoder and header
    * - Array rail wake, PD falling to VDDAV at 90%
      -
      -
      - 0.43 ns
      - every corner of the wake bench
-     - wake, extracted column
+     - wake, extracted column, with the schematic 64 um header before it was widened
 
 The setup and hold times are taken where the input flip-flops' CLK to Q has grown by 10%
 (``make input-timing``, 8 transients a corner, ``doc/notes/input-timing.md``). All four
@@ -210,7 +210,8 @@ reaches the flip-flops through a buffer, so the hold time at the pins is longer 
 setup time.
 
 Read access against supply at four corners and temperatures is shown below (``make
-access-sweep``, 16 runs of the access bench on the extracted column, 45.5 CPU minutes,
+access-sweep``, 16 runs of the access bench on the extracted column with the schematic
+decoder and header, before they were drawn, 45.5 CPU minutes,
 recorded in ``doc/access_sweep.csv``). The access stays within 5 ns down to 0.95 V, where it
 is 4.60 ns at ss and -40 C.
 
@@ -229,24 +230,34 @@ Power
      - Limit
    * - Active power, alternating write and read
      - tt, 1.2 V, 27 C, 100 MHz
-     - 0.274 mW
+     - 0.280 mW
      - 0.3 mW
    * - Standby current, whole macro, clock stopped
      - tt, 1.2 V, 27 C
-     - 0.039 uA
+     - 0.040 uA
      - 0.5 uA
    * - Standby current, whole macro, clock stopped
      - ff, 1.2 V, 125 C
-     - 6.53 uA
+     - 6.81 uA
      - 10 uA (stretch)
-   * - Array rail drop across the header, writes and reads
-     - tt and ff, 1.32 V, 100 MHz
-     - 18.8 mV (tt)
+   * - Array rail drop across the header, writes and reads, simulated
+     - tt and ff, 1.32 V, 27 and 125 C, 100 MHz
+     - 10.93 mV (tt, 27 C)
+     - 20 mV
+   * - The same with the drawn rails' resistance added
+     - tt and ff, 1.32 V, 27 and 125 C
+     - 13.8 mV
      - 20 mV
 
-These figures come from the power and standby benches on the extracted column in the run
+These figures come from the power and standby benches on the extracted column, decoder and
+header in the run
 named under `Results`_. The standby figure counts VDD and VDDA together, because cells leak
-into the read and write bitlines, which are held from VDD.
+into the read and write bitlines, which are held from VDD. The capacitance-only extraction
+leaves out the resistance of the header's straps and the array's VDDA rails. It is computed
+from the drawn geometry, with the kit's sheet resistance and metal's rise at 125 C, and
+adds at most 2.9 mV at typical sheet resistance and 3.7 mV at the kit's maximum
+(``doc/notes/rail-resistance.md``). The second line adds the 2.9 mV to the largest simulated
+drop.
 
 Margins
 -------
@@ -264,10 +275,10 @@ written only below ground reads a negative flip voltage
 .. include:: margins.rst
 
 The locked goals combine the worst mean with the worst sigma, which may come from different
-corners. They read 346.5 mV for the hold SNM (mean minus 4 sigma, at least 100 mV), 187.2 mV
-for the write margin (mean minus 4 sigma, at least 100 mV) and 378.9 mV for the retention
+corners. They read 346.5 mV for the hold SNM (mean minus 4 sigma, at least 100 mV), 192.6 mV
+for the write margin (mean minus 4 sigma, at least 100 mV) and 321.3 mV for the retention
 voltage (mean plus 4 sigma, at most 700 mV). A cell of the simulated population keeps its data
-down to 0.38 V at 4 sigma, so a retention pause at the specification's 0.70 V fails only a
+down to 0.32 V at 4 sigma, so a retention pause at the specification's 0.70 V fails only a
 cell far outside it. The hold and write figures are at
 1.08 V, and the retention voltage is found against the array supply at each corner.
 
@@ -281,7 +292,8 @@ Model
    access = t_decoder + C_BL * dV / I_read + t_sense
 
 and runs the access bench's own deck on the whole macro in the same command to compare. Each
-term comes from a run of its own, all with the extracted column.
+term comes from a run of its own, all with the extracted column, decoder and header, and the
+model's own Monte Carlo of the extracted bitcell.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +316,7 @@ term comes from a run of its own, all with the extracted column.
    * - t_sense
      - RBL crossing the trip voltage to Q at 50%, with the real Q load.
 
-The model reads low by 3.4% to 6.6% at every corner at 1.08 V, against the 15% of
+The model reads low by 3.2% to 6.4% at every corner at 1.08 V, against the 15% of
 ``model_access_error``, because the read stack passes its full current only once the
 wordline is near VDD. The terms at each corner are given in ``doc/notes/model-accuracy.md``
 (``signoff sim signoff/pharam.toml model`` at each corner). The model also gives the keeper
@@ -334,7 +346,7 @@ Results
 -------
 
 Every figure in the table below comes from one whole ``make test``, run by ``.ci/run`` on a
-fresh clone with an empty HOME (of commit 77ac528, 3083 s of wall time and 368.9 CPU minutes on 8 cores). The worst figure of each row is given with the
+fresh clone with an empty HOME (of commit f1194a2, 2745 s of wall time and 330.3 CPU minutes on 8 cores). The worst figure of each row is given with the
 condition where it was found. The last column says what was simulated. signoff's own lines
 say "on the schematic" for every row of a configuration of kind models, and its notes list
 the blocks that stayed schematic. The cell benches simulate the extracted bitcell, the

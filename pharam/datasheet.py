@@ -24,7 +24,7 @@ NETLISTS = {
     "rowdec": "extracted decoder",
     "ctrl": "schematic control block, extracted decoder",
     "header": "extracted header",
-    "model": "model, from block runs with the extracted column and decoder",
+    "model": "model, from block runs with the extracted bitcell, column, decoder and header",
     "selftest": "RTL in Icarus",
     "selftest_flow": "routed self-test, OpenROAD",
     "rules": "drawn column GDS",

@@ -59,41 +59,49 @@ lies along the array's other edge. `make pictures` draws them from `build/layout
 ## Status
 
 The figures below come from one whole `make test`, run by `.ci/run` on a fresh clone of
-commit 77ac528 with an empty HOME. Every row with its figure, its condition and what was
-simulated is in the datasheet's results table. "Extracted column" means the drawn column's
-capacitance-only extraction in all 16 columns, with the control block, the decoder and the
-header as schematics with estimated wire loads.
+commit f1194a2 with an empty HOME. Every row with its figure, its condition and what was
+simulated is in the datasheet's results table. "Extracted macro" means the capacitance-only
+extractions of the drawn column (in all 16 columns), decoder and header, with the control
+block as a schematic with estimated wire loads.
 
 | Figure | Limit | Result | Simulated |
 |---|---|---|---|
-| Read access, 1.08 V, -40 and 125 C, five corners | at most 5 ns | 2.832 ns (ss, -40 C) | extracted column |
-| Read access, tt, 1.2 V (stretch) | at most 3 ns | 1.652 ns | extracted column |
-| Hold SNM, mean - 4 sigma, 1.08 V | at least 100 mV | 346.5 mV | schematic bitcell, 50 samples |
-| Write margin, mean - 4 sigma, 1.08 V | at least 100 mV | 187.2 mV | schematic bitcell, 50 samples |
-| Retention voltage, mean + 4 sigma | at most 700 mV | 378.9 mV | schematic bitcell, 50 samples |
-| Checkerboard, 0.95 V 25 MHz and 1.32 V 100 MHz, five corners | 0 bits wrong | 0 | extracted column |
-| Active power, tt, 1.2 V, 100 MHz | at most 0.3 mW | 0.274 mW | extracted column |
-| Standby, whole macro, tt, 1.2 V, 27 C | at most 0.5 uA | 0.039 uA | extracted column |
-| Model access against the transistors, 1.08 V | at most 15% | 6.61% (ss, -40 C) | model and extracted column |
+| Read access, 1.08 V, -40 and 125 C, five corners | at most 5 ns | 2.885 ns (ss, -40 C) | extracted macro |
+| Read access, tt, 1.2 V (stretch) | at most 3 ns | 1.690 ns | extracted macro |
+| Hold SNM, mean - 4 sigma, 1.08 V | at least 100 mV | 346.5 mV | extracted bitcell, 50 samples |
+| Write margin, mean - 4 sigma, 1.08 V | at least 100 mV | 192.6 mV | extracted bitcell, 50 samples |
+| Retention voltage, mean + 4 sigma | at most 700 mV | 321.3 mV | extracted bitcell, 50 samples |
+| Checkerboard, 0.95 V 25 MHz and 1.32 V 100 MHz, five corners | 0 bits wrong | 0 | extracted macro |
+| Active power, tt, 1.2 V, 100 MHz | at most 0.3 mW | 0.280 mW | extracted macro |
+| Standby, whole macro, tt, 1.2 V, 27 C | at most 0.5 uA | 0.040 uA | extracted macro |
+| Header drop, 1.32 V, tt and ff, 27 and 125 C | at most 20 mV | 10.93 mV simulated (tt, 27 C), 13.8 mV with the computed rail drop | extracted macro, and the drawn rails by hand |
+| Delay chain beyond the decoder | at least 30% | 32.66% (ss) | schematic control block, extracted decoder |
+| Model access against the transistors, 1.08 V | at most 15% | 3.20 to 6.38% (ss, -40 C at the largest) | model and extracted macro |
 | Self-test bench and reset test | 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
 | Self-test flow, slow and fast Liberty, 5% derate | slack at least 0, no violation | setup 4.061 and 4.877 ns, hold 0.281 and 0.122 ns, 0 violations | routed self-test |
-| DRC and LVS of the bitcell and the column | clean, match | clean, match | drawn column |
+| DRC and LVS of the bitcell, the column, the decoder and the header | clean, match | clean, match | drawn blocks |
 
-The run exited 0. `signoff run` ended SIGNOFF OPEN on `signoff/pharam.toml`, with all 39
-specification items and the three goals passed and only the pending write fault open, and
-SIGNOFF PASS on `signoff/pharam_column.toml`. Three of the four planted faults of
-`pharam.toml` were caught (the header gate slip by `header_write`, the keeper length slip by
-`model_keeper_ratio`, the self-test pause slip by `selftest_bench`), and the layout fault by
-LVS. The run took 3083 s of wall time and 368.9 CPU minutes on 8 cores.
+The header drop adds the rail resistance that a capacitance-only extraction leaves out, from
+the drawn straps and rails with metal's rise at 125 C: at most 2.9 mV at the kit's typical
+sheet resistance and 3.7 mV at its maximum (`doc/notes/rail-resistance.md`).
 
-Two items stay open in `signoff/pending`:
+The run exited 0. `signoff run` ended SIGNOFF PASS on `signoff/pharam.toml`, with all 39
+specification items, the three goals and all four planted faults passed, and on
+`signoff/pharam_column.toml`, `signoff/pharam_rowdec.toml` and `signoff/pharam_header.toml`.
+The write fault (`pullup_width_slip`) is now caught by `write_margin_mean`, the header gate
+slip by `header_write`, the keeper length slip by `model_keeper_ratio`, the self-test pause
+slip by `selftest_bench`, and the column's layout fault by LVS. The run took 2745 s of wall time and 330.3 CPU minutes on 8 cores.
 
-- `ci_cpu_budget`. The run took 368.9 CPU minutes against a budget of 250, most of it in the
-  eleven whole-macro checkerboards (about 15 CPU minutes each). The attempts and their
-  figures are in `doc/notes/ci-cpu-budget.md`.
-- `pharam:faults:pullup_width_slip`. This planted write fault voids runs instead of missing its
-  row, so it counts as not caught. It stays in as a listed miss beside the header fault that a
-  row catches (`doc/notes/cell-fault.md`).
+These items stay open in `signoff/pending`:
+
+- `ci_cpu_budget`. The run took 330.3 CPU minutes against a budget of 250, most of it in the
+  eleven whole-macro checkerboards. The budget is below what ngspice can do here, because it
+  evaluates every PSP103 instance at every iteration and the idle cells are 55 to 60% of
+  each; the attempts and their figures are in `doc/notes/ci-cpu-budget.md`.
+- The review findings not built yet (M3, M4, M8 to M11), the one left as drawn (M12), the
+  latch contacts' 0.2 um clearance (M7), and the plan findings that come with the control
+  block and the assembly (P1, P2, P4). Each line of `doc/design_review.rst` names its test
+  or run.
 
 There is no feedback amplifier and no self-biased block in pharam, so no stability or
 start-up row applies.

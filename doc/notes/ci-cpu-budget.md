@@ -120,3 +120,10 @@ iteration. On the standby bench at tt, 1.2 V (`signoff sim signoff/pharam.toml s
 machine), the operating point took 36.5 s with Q and QB set and 21.9 s with Q alone at
 125 C, and 31.2 s against 29.7 s at 27 C. Both presets gave the same leakage to every printed
 digit (1.1996 and 0.0399186 uA).
+
+With the bitcell, the decoder and the header extracted, `.ic` on Q alone, the retention bench
+at 50 points a sweep, the write margin as a DC sweep and the header drop at 125 C as well,
+the fresh-clone `.ci/run` of commit f1194a2 took 2745 s of wall time and 330.3 CPU minutes on
+8 cores, against 368.9 for the last release. The 250-minute budget is still not met and
+stays in `signoff/pending` as `ci_cpu_budget`. On a 2-core machine the run would need about
+165 minutes, past CI's 120.
