@@ -8,34 +8,43 @@
 XCLKBUF clk_buf CLK VDD VSS sg13g2_buf_8 $ 22 clock pins, about 61 fF
 XPDB pd_b PD VDD VSS sg13g2_inv_1
 
+* reset ties
+* The resets held high go through tie cells, because a gate pin joined to VDD is never
+* routed. Each tie lies beside its own group of flops, so no tied net runs across the block.
+XTIEA tie_a VDD VSS sg13g2_tiehi $ AQ0 to AQ3 and the WE flop, at the block's left end
+XTIED0 tie_d0 VDD VSS sg13g2_tiehi $ DQ0 to DQ3, one column of flops
+XTIED1 tie_d1 VDD VSS sg13g2_tiehi $ DQ4 to DQ7, the next column
+XTIED2 tie_d2 VDD VSS sg13g2_tiehi $ DQ8 to DQ11
+XTIED3 tie_d3 VDD VSS sg13g2_tiehi $ DQ12 to DQ15
+
 * address flops
-XAQ0 AQ0 clk_buf A0 VDD VDD VSS sg13g2_dfrbpq_1
-XAQ1 AQ1 clk_buf A1 VDD VDD VSS sg13g2_dfrbpq_1
-XAQ2 AQ2 clk_buf A2 VDD VDD VSS sg13g2_dfrbpq_1
-XAQ3 AQ3 clk_buf A3 VDD VDD VSS sg13g2_dfrbpq_1
+XAQ0 AQ0 clk_buf A0 tie_a VDD VSS sg13g2_dfrbpq_1
+XAQ1 AQ1 clk_buf A1 tie_a VDD VSS sg13g2_dfrbpq_1
+XAQ2 AQ2 clk_buf A2 tie_a VDD VSS sg13g2_dfrbpq_1
+XAQ3 AQ3 clk_buf A3 tie_a VDD VSS sg13g2_dfrbpq_1
 
 * data flops
-XDQ0 DQ0 clk_buf D0 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ1 DQ1 clk_buf D1 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ2 DQ2 clk_buf D2 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ3 DQ3 clk_buf D3 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ4 DQ4 clk_buf D4 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ5 DQ5 clk_buf D5 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ6 DQ6 clk_buf D6 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ7 DQ7 clk_buf D7 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ8 DQ8 clk_buf D8 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ9 DQ9 clk_buf D9 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ10 DQ10 clk_buf D10 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ11 DQ11 clk_buf D11 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ12 DQ12 clk_buf D12 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ13 DQ13 clk_buf D13 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ14 DQ14 clk_buf D14 VDD VDD VSS sg13g2_dfrbpq_1
-XDQ15 DQ15 clk_buf D15 VDD VDD VSS sg13g2_dfrbpq_1
+XDQ0 DQ0 clk_buf D0 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ1 DQ1 clk_buf D1 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ2 DQ2 clk_buf D2 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ3 DQ3 clk_buf D3 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ4 DQ4 clk_buf D4 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ5 DQ5 clk_buf D5 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ6 DQ6 clk_buf D6 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ7 DQ7 clk_buf D7 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ8 DQ8 clk_buf D8 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ9 DQ9 clk_buf D9 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ10 DQ10 clk_buf D10 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ11 DQ11 clk_buf D11 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ12 DQ12 clk_buf D12 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ13 DQ13 clk_buf D13 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ14 DQ14 clk_buf D14 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ15 DQ15 clk_buf D15 tie_d3 VDD VSS sg13g2_dfrbpq_1
 
 * command flops
 * The CE flop is held in reset while PD is high, so a clock edge in power-down starts
 * nothing.
-XWEQ we_q clk_buf WE VDD VDD VSS sg13g2_dfrbpq_1
+XWEQ we_q clk_buf WE tie_a VDD VSS sg13g2_dfrbpq_1
 XCEQ ce_q clk_buf CE pd_b VDD VSS sg13g2_dfrbpq_1
 
 * command decode
