@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := build/generated
 
-.PHONY: all build generate test unit signoff pending typical selftest input-timing flow flow-picture pictures access-sweep model-sweep plots clean
+.PHONY: all build generate test unit signoff pending typical selftest input-timing flow flow-picture pictures access-sweep model-sweep plots rail-drop clean
 
 all: typical
 
@@ -22,12 +22,14 @@ generate:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# draw the column with its bitcell, the row decoder and the header into build/layout
+# draw the blocks, place and route the control block, and assemble the macro with its LEF
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/pharam_column.py build/layout
 	$(PYTHON_EXE) layout/pharam_rowdec.py build/layout
 	$(PYTHON_EXE) layout/pharam_header.py build/layout
+	$(PYTHON_EXE) layout/pharam_ctrl.py build/layout
+	$(PYTHON_EXE) layout/pharam.py build/layout
 
 signoff: build layout
 	@for config in $(CONFIGS); do \
@@ -91,6 +93,10 @@ flow-picture:
 # the model's margins and fail probabilities at tt against supply and temperature, outside CI
 model-sweep:
 	$(PYTHON) -m pharam.model_sweep build/model_sweep.csv
+
+# header drop with the drawn rail, from the last sign-off run of the macro
+rail-drop:
+	$(PYTHON_EXE) layout/rail_resistance.py build/signoff/pharam/spec/values.csv
 
 clean:
 	rm -rf build

@@ -2,7 +2,15 @@ pharam read access
 .include $ROOT/benches/testbed.sp
 .include $ROOT/cells/pharam.sp
 .include $ROOT/benches/stimulus/access.inc
+* The whole macro extracted as one cell (flat_macro=1) has flat node names, which the
+* sign-off command does not rename inside the testbed, so it takes a preset of its own.
+.param flat_macro=0
+.csparam flat_macro={flat_macro}
+.if (flat_macro == 1)
+.include $ROOT/benches/stimulus/access_flat_preset.inc
+.else
 .include $ROOT/benches/stimulus/access_preset.inc
+.endif
 .param period=10n
 .csparam period={period}
 .csparam tstop={tstop}

@@ -8,7 +8,7 @@ import klayout.db as db
 
 # Layers
 from layers import (ACTIV, CONT, GATPOLY as POLY, LABEL, METAL1, METAL2, METAL3,  # noqa: E402
-                    NWELL, PSD, VIA1, VIA2)
+                    NWELL, PSD, VIA1, VIA2, mark_ports)
 
 # Rules in nm, from the SG13G2 layout rules
 CONTACT = 160
@@ -34,8 +34,10 @@ GATE_SPINE = (1800, 2100)
 GATE_SPINE_M1 = (1820, 2080)
 WELL_TIE = (4800, 5100)
 
-# Straps, VDDAV on the array side and VDDA on the outer side
-VDDAV_STRAP = (0, 3300)
+# Straps, VDDAV on the array side and VDDA on the outer side. The VDDAV strap starts 0.1 um
+# in from the array edge, because the last column's WBLB line lies 0.165 um from that edge
+# and a wide strap must keep 0.24 um from it (M2.e).
+VDDAV_STRAP = (100, 3300)
 LANDING = (400, 1500)
 VDDA_STRAP = (3560, WIDTH)
 STRAP_BOTTOM = 6500
@@ -236,6 +238,7 @@ def draw(layout):
     draw_landing(cell)
     label(cell, METAL1, "VDD", (3450 + right) // 2, VDD_RAIL_Y)
     label(cell, METAL1, "VSS", WIDTH - 600, VSS_RAIL_Y)
+    mark_ports(cell, (0, 0, WIDTH / 1000, HEIGHT / 1000))
     return cell
 
 
