@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layers import ACTIV, CONT, GATPOLY, LABEL, METAL1, METAL2, NWELL, PSD, VIA1
+from layers import ACTIV, CONT, GATPOLY, LABEL, METAL1, METAL2, NWELL, PSD, VIA1, mark_ports
 
 # Abutment box (um), origin at its lower left corner
 WIDTH = 2.90
@@ -193,6 +193,7 @@ def draw(layout):
     label(cell, METAL2, "WBL", WBL_X, HEIGHT / 2)
     label(cell, METAL2, "WBLB", WBLB_X, HEIGHT / 2)
     label(cell, METAL2, "RBL", RBL_X, HEIGHT / 2)
+    mark_ports(cell, (0, 0, WIDTH, HEIGHT))
     return cell
 
 

@@ -12,7 +12,7 @@ import pharam_bitcell as bitcell  # noqa: E402
 
 # Layers
 from layers import (ACTIV, CONT, GATPOLY as POLY, LABEL, METAL1, METAL2, METAL3,  # noqa: E402
-                    METAL4, NWELL, PSD, VIA1, VIA2, VIA3)
+                    METAL4, NWELL, PSD, VIA1, VIA2, VIA3, mark_ports)
 
 # Rules in nm, from the SG13G2 layout rules
 CONTACT = 160
@@ -469,6 +469,7 @@ def draw(layout):
         label(top, METAL2, net, 100, y)
     label(top, METAL3, "D", lines["D"], 100)
     label(top, METAL3, "Q", lines["Q"], 100)
+    mark_ports(top, (0, 0, pitch / 1000, (base + ROWS_OF_CELLS * height) / 1000))
     return top
 
 

@@ -15,7 +15,7 @@ import pharam_column as column  # noqa: E402
 NAME = "pharam_rowdec"
 
 # Layers
-from layers import LABEL, METAL1, METAL2, METAL3, NWELL, VIA1, VIA2  # noqa: E402
+from layers import BOUNDARY, LABEL, METAL1, METAL2, METAL3, NWELL, VIA1, VIA2, mark_ports  # noqa: E402
 
 # Rules and kit cell facts in nm
 VIA = 190
@@ -31,7 +31,6 @@ WELL_PAST_VDD = 390
 WELL_PAST_END = 240
 WELL_APART = 1800
 M1_SPACE = 180
-BOUNDARY = (189, 4)
 
 # Geometry shared with the column
 ROW = round(bitcell.HEIGHT * 1000)
@@ -283,6 +282,8 @@ def draw(layout):
                 square(top, VIA1, x, y, VIA)
     label(top, METAL1, "VDD", STRIP_LEFT[0], BASE + ROW)
     label(top, METAL1, "VSS", STRIP_RIGHT[2], BASE + ROW)
+    outline = top.dbbox()
+    mark_ports(top, (outline.left, outline.bottom, outline.right, outline.top))
     return top
 
 
