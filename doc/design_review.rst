@@ -296,8 +296,13 @@ together. The failing cases are the review's figures.
      - The bitcell's label Q has the column port's name, no block has a boundary, and ports
        are labels without pin shapes.
      - Minor
-     - Comes with the macro's assembly.
-     - Stands in ``signoff/pending`` as ``M8``.
+     - Every block and the macro carry their outline on the boundary layer (189/4) and a pin
+       shape under each port's label (``layout/layers.py``). The bitcell keeps its label Q,
+       which is its own port in its LVS. Magic keeps a subcell's labels under the
+       instance's name, so the label does not join the column's Q.
+     - ``signoff run`` on the column, decoder, header, control block and macro
+       configurations: LVS matches in each, the macro's with 16 bitcell labels Q in every
+       column.
    * - M9
      - The self-test passes an unknown read.
      - Minor
@@ -339,30 +344,37 @@ the sign-off rules and the stock flow's scripts. The failing cases are hand esti
    * - P1
      - The area budget of 6,500 um2 could not be met (about 7,650 um2 before straps).
      - Serious
-     - The budget is 8,000 um2. The decoder is drawn in 1,134 um2 and the header strip in
-       440 um2; the control block and the assembly come next.
-     - Stands in ``signoff/pending`` as ``P1`` until the macro is assembled and its area
-       printed.
+     - The budget is 8,000 um2. The decoder is drawn in 1,134 um2, the header strip in
+       440 um2 and the control block, placed in six rows, in 1,665 um2. The macro is
+       66.83 x 115.30 um.
+     - ``signoff run signoff/pharam_macro.toml`` records ``pharam.area_um2``, 7,705.5 um2, and
+       ``layout/pharam.py`` prints it with each block's share.
    * - P2
      - The stock flow removes the delay chain's buffers and buffers clk_buf, so the control
        block would not match its schematic.
      - Serious
-     - Comes with the control block's own placement script.
-     - Stands in ``signoff/pending`` as ``P2``.
+     - ``layout/pharam_ctrl.tcl`` drives OpenROAD directly: every cell placed at a fixed
+       site by the script, every instance dont_touch, no repair, buffering or clock tree,
+       fillers only, and five tie cells that ``cells/pharam_ctrl.sp`` holds too.
+     - ``signoff run signoff/pharam_ctrl.toml``: DRC clean, LVS match against
+       ``cells/pharam_ctrl.sp``, ``ctrl_order`` on the extraction, and ``ctrl_chain_margin``
+       in ``signoff/pharam.toml`` on the extracted block.
    * - P3
      - The header drop row read 18.8 mV against 20 mV and could not see the drawn rail.
      - Serious
      - The header is 128 um in 64 fingers, the row runs at 27 and 125 C, and the rail
        resistance is computed from the drawn straps and rails with metal's rise at 125 C
        (``doc/notes/rail-resistance.md``, ``doc/notes/header-layout.md``).
-     - ``header_drop`` (power bench, 1.32 V, tt and ff, 27 and 125 C) plus the hand-computed
-       rail drop, 12.8 mV in all (14.4 mV at the bound). The whole macro drawn comes with
-       the assembly.
+     - ``header_drop`` (power bench, 1.32 V, tt and ff, 27 and 125 C) plus the rail drop
+       that ``make rail-drop`` computes from the drawn straps and rails
+       (``layout/rail_resistance.py``), in the datasheet's power section.
    * - P4
      - Q has no way out of the macro past the control block.
      - Serious
-     - Comes with the assembly: Q's path is planned before the control block is placed.
-     - Stands in ``signoff/pending`` as ``P4``.
+     - Q climbs to Metal5 at each column's foot and runs straight down across the control
+       block, which routes on Metal2 to Metal4 only, to the macro's bottom edge.
+     - ``signoff run signoff/pharam_macro.toml``: LVS of the whole macro, the LEF check with
+       every Q on Metal5, and ``read_access_macro`` on the whole extraction.
    * - P5
      - The drawn macro adds 15 to 20 CPU minutes to a run that can't land on 2 cores.
      - Serious
