@@ -5,7 +5,7 @@
 + PRE_B WCLK RCLK WEN_DRV LAT VDD VSS
 
 * clock buffer
-XCLKBUF clk_buf CLK VDD VSS sg13g2_buf_8 $ 22 clock pins, about 61 fF
+XCLKBUF clk_buf CLK VDD VSS sg13g2_buf_8 $ 6 flops, 4 clock gates and the chain
 XPDB pd_b PD VDD VSS sg13g2_inv_1
 
 * reset ties
@@ -23,23 +23,31 @@ XAQ1 AQ1 clk_buf A1 tie_a VDD VSS sg13g2_dfrbpq_1
 XAQ2 AQ2 clk_buf A2 tie_a VDD VSS sg13g2_dfrbpq_1
 XAQ3 AQ3 clk_buf A3 tie_a VDD VSS sg13g2_dfrbpq_1
 
+* data flop clock gates
+* The data flops take a clock edge only when WE is high at it. A read leaves them as they
+* are, and clocking them on every read put the drawn macro's active power over 0.3 mW.
+XDCG0 dclk0 clk_buf WE VDD VSS sg13g2_lgcp_1 $ four flops beside it, about 12 fF
+XDCG1 dclk1 clk_buf WE VDD VSS sg13g2_lgcp_1 $ one gate a group keeps each clock wire short
+XDCG2 dclk2 clk_buf WE VDD VSS sg13g2_lgcp_1
+XDCG3 dclk3 clk_buf WE VDD VSS sg13g2_lgcp_1
+
 * data flops
-XDQ0 DQ0 clk_buf D0 tie_d0 VDD VSS sg13g2_dfrbpq_1
-XDQ1 DQ1 clk_buf D1 tie_d0 VDD VSS sg13g2_dfrbpq_1
-XDQ2 DQ2 clk_buf D2 tie_d0 VDD VSS sg13g2_dfrbpq_1
-XDQ3 DQ3 clk_buf D3 tie_d0 VDD VSS sg13g2_dfrbpq_1
-XDQ4 DQ4 clk_buf D4 tie_d1 VDD VSS sg13g2_dfrbpq_1
-XDQ5 DQ5 clk_buf D5 tie_d1 VDD VSS sg13g2_dfrbpq_1
-XDQ6 DQ6 clk_buf D6 tie_d1 VDD VSS sg13g2_dfrbpq_1
-XDQ7 DQ7 clk_buf D7 tie_d1 VDD VSS sg13g2_dfrbpq_1
-XDQ8 DQ8 clk_buf D8 tie_d2 VDD VSS sg13g2_dfrbpq_1
-XDQ9 DQ9 clk_buf D9 tie_d2 VDD VSS sg13g2_dfrbpq_1
-XDQ10 DQ10 clk_buf D10 tie_d2 VDD VSS sg13g2_dfrbpq_1
-XDQ11 DQ11 clk_buf D11 tie_d2 VDD VSS sg13g2_dfrbpq_1
-XDQ12 DQ12 clk_buf D12 tie_d3 VDD VSS sg13g2_dfrbpq_1
-XDQ13 DQ13 clk_buf D13 tie_d3 VDD VSS sg13g2_dfrbpq_1
-XDQ14 DQ14 clk_buf D14 tie_d3 VDD VSS sg13g2_dfrbpq_1
-XDQ15 DQ15 clk_buf D15 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ0 DQ0 dclk0 D0 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ1 DQ1 dclk0 D1 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ2 DQ2 dclk0 D2 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ3 DQ3 dclk0 D3 tie_d0 VDD VSS sg13g2_dfrbpq_1
+XDQ4 DQ4 dclk1 D4 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ5 DQ5 dclk1 D5 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ6 DQ6 dclk1 D6 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ7 DQ7 dclk1 D7 tie_d1 VDD VSS sg13g2_dfrbpq_1
+XDQ8 DQ8 dclk2 D8 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ9 DQ9 dclk2 D9 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ10 DQ10 dclk2 D10 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ11 DQ11 dclk2 D11 tie_d2 VDD VSS sg13g2_dfrbpq_1
+XDQ12 DQ12 dclk3 D12 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ13 DQ13 dclk3 D13 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ14 DQ14 dclk3 D14 tie_d3 VDD VSS sg13g2_dfrbpq_1
+XDQ15 DQ15 dclk3 D15 tie_d3 VDD VSS sg13g2_dfrbpq_1
 
 * command flops
 * The CE flop is held in reset while PD is high, so a clock edge in power-down starts

@@ -54,7 +54,6 @@ CTRL_GAP = 600
 # Column lines: D and Q on Metal3 at the bottom, the control lines on full-width Metal2
 D_X = 675
 Q_X = round(bitcell.WBL_X * 1000)
-CONTROL_LINES = {"LAT": [8920], "PRE_B": [22960], "WEN_DRV": [26720, 30680]}
 CONTROL_X = {"LAT": 47000, "PRE_B": 47480, "WEN_DRV": 47960}
 VDD_SPINE_X, VSS_SPINE_X = 300, PITCH - 300
 
@@ -127,14 +126,23 @@ def read_blocks(layout, folder, names):
     return blocks
 
 
-def check_column(layout, cell):
-    """The control lines must run across the whole column at the heights that the straps assume."""
+def control_lines(layout, cell):
+    """Heights of the column's LAT, PRE_B and WEN_DRV lines, read from its own labels. Each
+    must run on Metal2 across the whole column, so one joint feeds all 16 columns."""
     lines = db.Region(cell.begin_shapes_rec(layout.layer(*METAL2))).merged()
-    for net, ys in CONTROL_LINES.items():
-        for y in ys:
+    heights = {}
+    for shape in cell.shapes(layout.layer(*LABEL[METAL2])).each():
+        net = shape.text_string if shape.is_text() else None
+        if net in CONTROL_X:
+            y = shape.text_pos.y
             found = lines.interacting(db.Region(db.Box(0, y - 1, PITCH, y + 1)))
-            assert any(p.bbox().left <= 0 and p.bbox().right >= PITCH for p in found.each()), \
-                f"no full-width {net} line at y = {y / 1000} um in the column"
+            if not any(p.bbox().left <= 0 and p.bbox().right >= PITCH for p in found.each()):
+                raise SystemExit(f"no full-width {net} line at y = {y / 1000} um in the column")
+            heights[net] = y
+    missing = sorted(set(CONTROL_X) - set(heights))
+    if missing:
+        raise SystemExit(f"the column labels no {', '.join(missing)} line")
+    return heights
 
 
 class Ctrl:
@@ -179,7 +187,7 @@ class Ctrl:
 def draw(layout, folder, with_ctrl):
     names = ["pharam_column", "pharam_rowdec", "pharam_header"] + (["pharam_ctrl"] if with_ctrl else [])
     blocks = read_blocks(layout, folder, names)
-    check_column(layout, blocks["pharam_column"])
+    controls = control_lines(layout, blocks["pharam_column"])
     top = layout.create_cell("pharam")
 
     # Place the blocks by abutment
@@ -210,12 +218,11 @@ def draw(layout, folder, with_ctrl):
             label(top, METAL3, net.lower(), x, edge + 100)
 
     # Take LAT, PRE_B and WEN_DRV up right of the array onto the columns' Metal2 lines
-    for net, ys in CONTROL_LINES.items():
+    for net, y in controls.items():
         x = CONTROL_X[net]
-        box(top, METAL3, x - WIRE // 2, edge, x + WIRE // 2, max(ys) + 145)
-        for y in ys:
-            centred(top, VIA2, x, y, VIA, VIA)
-            box(top, METAL2, ARRAY_RIGHT - 100, y - WIRE // 2, x + 145, y + WIRE // 2)
+        box(top, METAL3, x - WIRE // 2, edge, x + WIRE // 2, y + 145)
+        centred(top, VIA2, x, y, VIA, VIA)
+        box(top, METAL2, ARRAY_RIGHT - 100, y - WIRE // 2, x + 145, y + WIRE // 2)
         if not ctrl:
             label(top, METAL3, net.lower(), x, edge + 100)
 

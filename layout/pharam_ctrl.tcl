@@ -6,7 +6,7 @@ set_thread_count 2
 
 # Outline in um, block frame
 set die_width 66.83
-set rows 6
+set rows 7
 set row_height 3.78
 set site_width 0.48
 set margin_y 1.12
@@ -137,32 +137,37 @@ proc place_run {row site names} {
     return $site
 }
 
-# Stack the address flops under their pins in rows 1 to 4, and the data flops beside them
+# Stack the address flops under their pins in rows 2 to 5, and the data flops beside them
 # in four columns of four, each column under its group's pins
 set flop_sites 27
 for {set bit 0} {$bit < 4} {incr bit} {
-    place_fixed XAQ$bit 0 [expr {1 + $bit}]
+    place_fixed XAQ$bit 0 [expr {2 + $bit}]
 }
 for {set bit 0} {$bit < 16} {incr bit} {
-    place_fixed XDQ$bit [expr {(1 + $bit / 4) * $flop_sites}] [expr {1 + $bit % 4}]
+    place_fixed XDQ$bit [expr {(1 + $bit / 4) * $flop_sites}] [expr {2 + $bit % 4}]
+}
+
+# Row 1: each data group's clock gate under its four flops
+for {set group 0} {$group < 4} {incr group} {
+    place_fixed XDCG$group [expr {(1 + $group) * $flop_sites}] 1
 }
 
 # Row 0: command flops, clock buffer and decode, each group's tie under its column
 place_run 0 0 {XTIEA XWEQ XTIED0 XCLKBUF XRDEN XWRGO XTIED1 XCEQ XTIED2}
 place_fixed XTIED3 [expr {4 * $flop_sites + 10}] 0
 
-# Row 5: the delay chain in order from the left, the wordline clocks beside clk_late under
+# Row 6: the delay chain in order from the left, the wordline clocks beside clk_late under
 # their pins, and the column drivers at the right under theirs
 # The chain's cells abut to keep its wire short. Spread by the global placer, the chain
 # raised RCLK 0.26 ns later at ss.
-place_run 5 0 {XDLY1 XDLY2 XDLY3 XDLY4 XDLY5 XDLY6 XDLY7 XDLY8 XWENWIN XWIN XRCLK XWCLK
+place_run 6 0 {XDLY1 XDLY2 XDLY3 XDLY4 XDLY5 XDLY6 XDLY7 XDLY8 XWENWIN XWIN XRCLK XWCLK
     XDLY9 XDLY10 XDLY11 XDLY12 XDLY13 XDLY14 XWENB}
 set drivers {XLATEN XLAT XPRE XWEN XPDB}
 set width 0
 foreach name $drivers {
     incr width [[[[ord::get_db_block] findInst $name] getMaster] getWidth]
 }
-place_run 5 [expr {$sites - $width / [ord::microns_to_dbu $site_width]}] $drivers
+place_run 6 [expr {$sites - $width / [ord::microns_to_dbu $site_width]}] $drivers
 
 # Check that the floorplan placed every cell legally
 # Detailed placement then moves nothing, and no step here removes a buffer.
