@@ -86,6 +86,7 @@ pictures: layout
 	$(PYTHON_EXE) layout/block_png.py build/layout/pharam_column.gds pharam_column doc/pharam_column.png --side --width 2400 --height 150
 	$(PYTHON_EXE) layout/block_png.py build/layout/pharam_rowdec.gds pharam_rowdec doc/pharam_rowdec.png --side --width 1400 --height 240
 	$(PYTHON_EXE) layout/block_png.py build/layout/pharam_header.gds pharam_header doc/pharam_header.png --side --width 1200 --height 300
+	$(PYTHON_EXE) layout/pharam.py build/layout --png doc/pharam.png
 
 flow-picture:
 	$(PYTHON_EXE) flow/layout_png.py build/flow/results/ihp-sg13g2/pharam_bist/base/6_final.gds doc/pharam_bist_layout.png

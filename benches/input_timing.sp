@@ -144,11 +144,94 @@ Xwbl15 wbl15 dq15 wen_drv vdd 0 sg13g2_nand2b_1
 Xwblb15 wblb15 dq15 wen_drv vdd 0 sg13g2_nand2_1
 Cdq15 dq15 0 4.5f
 
+* data flops behind their clock gates
+* The data flops take a clock edge only while WE is high, and the WE pattern above leaves it
+* low at edges 3, 6 and 10. A second control block with WE held high and drivers of its
+* own carries the data group's test, with the same clock edges and the same loads.
+Vwe_high swe_high 0 {vdd}
+Xdrvw_clk clkw sclk vbench 0 sg13g2_buf_2
+Xdrvw_ce cew sce vbench 0 sg13g2_buf_2
+Xdrvw_we wew swe_high vbench 0 sg13g2_buf_2
+Xdrvw_pd pdw spd vbench 0 sg13g2_buf_2
+Xdrvw_a0 aw0 sa vbench 0 sg13g2_buf_2
+Xdrvw_a1 aw1 sa vbench 0 sg13g2_buf_2
+Xdrvw_a2 aw2 sa vbench 0 sg13g2_buf_2
+Xdrvw_a3 aw3 sa vbench 0 sg13g2_buf_2
+Xdrvw_d0 dw0 sd vbench 0 sg13g2_buf_2
+Xdrvw_d1 dw1 sd vbench 0 sg13g2_buf_2
+Xdrvw_d2 dw2 sd vbench 0 sg13g2_buf_2
+Xdrvw_d3 dw3 sd vbench 0 sg13g2_buf_2
+Xdrvw_d4 dw4 sd vbench 0 sg13g2_buf_2
+Xdrvw_d5 dw5 sd vbench 0 sg13g2_buf_2
+Xdrvw_d6 dw6 sd vbench 0 sg13g2_buf_2
+Xdrvw_d7 dw7 sd vbench 0 sg13g2_buf_2
+Xdrvw_d8 dw8 sd vbench 0 sg13g2_buf_2
+Xdrvw_d9 dw9 sd vbench 0 sg13g2_buf_2
+Xdrvw_d10 dw10 sd vbench 0 sg13g2_buf_2
+Xdrvw_d11 dw11 sd vbench 0 sg13g2_buf_2
+Xdrvw_d12 dw12 sd vbench 0 sg13g2_buf_2
+Xdrvw_d13 dw13 sd vbench 0 sg13g2_buf_2
+Xdrvw_d14 dw14 sd vbench 0 sg13g2_buf_2
+Xdrvw_d15 dw15 sd vbench 0 sg13g2_buf_2
+Xctrlw clkw cew wew pdw aw0 aw1 aw2 aw3
++ dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dw8 dw9 dw10 dw11 dw12 dw13 dw14 dw15 aqw0 aqw1 aqw2 aqw3
++ dqw0 dqw1 dqw2 dqw3 dqw4 dqw5 dqw6 dqw7 dqw8 dqw9 dqw10 dqw11 dqw12 dqw13 dqw14 dqw15
++ pre_bw wclkw rclkw wen_drvw latw vdd 0 pharam_ctrl
+Cwen_drvw wen_drvw 0 6f
+Xwblw0 wblw0 dqw0 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw0 wblbw0 dqw0 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw0 dqw0 0 4.5f
+Xwblw1 wblw1 dqw1 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw1 wblbw1 dqw1 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw1 dqw1 0 4.5f
+Xwblw2 wblw2 dqw2 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw2 wblbw2 dqw2 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw2 dqw2 0 4.5f
+Xwblw3 wblw3 dqw3 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw3 wblbw3 dqw3 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw3 dqw3 0 4.5f
+Xwblw4 wblw4 dqw4 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw4 wblbw4 dqw4 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw4 dqw4 0 4.5f
+Xwblw5 wblw5 dqw5 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw5 wblbw5 dqw5 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw5 dqw5 0 4.5f
+Xwblw6 wblw6 dqw6 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw6 wblbw6 dqw6 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw6 dqw6 0 4.5f
+Xwblw7 wblw7 dqw7 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw7 wblbw7 dqw7 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw7 dqw7 0 4.5f
+Xwblw8 wblw8 dqw8 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw8 wblbw8 dqw8 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw8 dqw8 0 4.5f
+Xwblw9 wblw9 dqw9 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw9 wblbw9 dqw9 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw9 dqw9 0 4.5f
+Xwblw10 wblw10 dqw10 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw10 wblbw10 dqw10 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw10 dqw10 0 4.5f
+Xwblw11 wblw11 dqw11 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw11 wblbw11 dqw11 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw11 dqw11 0 4.5f
+Xwblw12 wblw12 dqw12 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw12 wblbw12 dqw12 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw12 dqw12 0 4.5f
+Xwblw13 wblw13 dqw13 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw13 wblbw13 dqw13 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw13 dqw13 0 4.5f
+Xwblw14 wblw14 dqw14 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw14 wblbw14 dqw14 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw14 dqw14 0 4.5f
+Xwblw15 wblw15 dqw15 wen_drvw vdd 0 sg13g2_nand2b_1
+Xwblbw15 wblbw15 dqw15 wen_drvw vdd 0 sg13g2_nand2_1
+Cdqw15 dqw15 0 4.5f
+
 .tran 20p {10.9*period}
 .save v(clk) v(a0) v(a1) v(a2) v(a3) v(aq0) v(aq1) v(aq2) v(aq3) v(we) v(ce)
 .save v(xctrl.we_q) v(xctrl.ce_q)
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-.save v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(dq9) v(dq10) v(dq11) v(dq12) v(dq13) v(dq14) v(dq15)
+.save v(dw0) v(dw1) v(dw2) v(dw3) v(dw4) v(dw5) v(dw6) v(dw7) v(dw8) v(dw9) v(dw10) v(dw11) v(dw12) v(dw13) v(dw14) v(dw15)
+.save v(dqw0) v(dqw1) v(dqw2) v(dqw3) v(dqw4) v(dqw5) v(dqw6) v(dqw7) v(dqw8) v(dqw9) v(dqw10) v(dqw11) v(dqw12) v(dqw13) v(dqw14) v(dqw15)
 
 .control
 run
@@ -176,19 +259,23 @@ let k = 0
 while k < 22
   if k < 4
     set pin = a$&k
+    set name = a$&k
     set flop = aq$&k
   end
   if k > 3 and k < 20
     let bit = k - 4
-    set pin = d$&bit
-    set flop = dq$&bit
+    set pin = dw$&bit
+    set name = d$&bit
+    set flop = dqw$&bit
   end
   if k eq 20
     set pin = we
+    set name = we
     set flop = xctrl.we_q
   end
   if k eq 21
     set pin = ce
+    set name = ce
     set flop = xctrl.ce_q
   end
 
@@ -255,16 +342,16 @@ while k < 22
   let cq_rise_ns = cq_rise * 1e9
   let cq_fall_ns = cq_fall * 1e9
 
-  echo "$pin cq_rise_ns = $&cq_rise_ns"
-  echo "$pin cq_fall_ns = $&cq_fall_ns"
-  echo "$pin setup_rise_ns = $&setup_rise_ns"
-  echo "$pin setup_rise_ok = $&setup_rise_ok"
-  echo "$pin setup_fall_ns = $&setup_fall_ns"
-  echo "$pin setup_fall_ok = $&setup_fall_ok"
-  echo "$pin hold_rise_ns = $&hold_rise_ns"
-  echo "$pin hold_rise_ok = $&hold_rise_ok"
-  echo "$pin hold_fall_ns = $&hold_fall_ns"
-  echo "$pin hold_fall_ok = $&hold_fall_ok"
+  echo "$name cq_rise_ns = $&cq_rise_ns"
+  echo "$name cq_fall_ns = $&cq_fall_ns"
+  echo "$name setup_rise_ns = $&setup_rise_ns"
+  echo "$name setup_rise_ok = $&setup_rise_ok"
+  echo "$name setup_fall_ns = $&setup_fall_ns"
+  echo "$name setup_fall_ok = $&setup_fall_ok"
+  echo "$name hold_rise_ns = $&hold_rise_ns"
+  echo "$name hold_rise_ok = $&hold_rise_ok"
+  echo "$name hold_fall_ns = $&hold_fall_ns"
+  echo "$name hold_fall_ok = $&hold_fall_ok"
   let k = k + 1
 end
 

@@ -10,10 +10,11 @@ retention test and cut it in power-down. A March C- self-test controller with tw
 pauses is delivered with the macro (see ``doc/selftest.rst``).
 
 Every figure below names the run that made it and says what was simulated. "Extracted
-column" means that all 16 columns of the macro are the capacitance-only extraction of the
-drawn critical column. In the whole-macro benches the decoder and the header are their
-capacitance-only extractions too, and the control block is a schematic with estimated wire
-loads. "Model" means the Python model of ``pharam/model.py``.
+blocks" means that the whole-macro bench simulates the capacitance-only extractions of the
+drawn column (in all 16 places), decoder, header and control block, joined by the nets of
+``cells/pharam.sp``. "Extracted macro" means the capacitance-only extraction of the whole
+assembled GDS, straps included. "Extracted column" marks an older run in which the control
+block was still a schematic. "Model" means the Python model of ``pharam/model.py``.
 
 Pins
 ----
@@ -57,6 +58,47 @@ Pins
    * - VSS
      - supply
      - Ground.
+
+Pin places
+~~~~~~~~~~
+
+The macro's abstract is ``build/layout/pharam.lef`` (MACRO pharam, CLASS BLOCK, SIZE 66.83 BY
+119.08, ORIGIN 12.63 29.30), written from its GDS by ``layout/pharam_lef.py``. Coordinates
+below are from the macro's lower left corner, which is the LEF's origin. Every signal pin is
+0.20 um wide and 0.40 um long and touches the bottom edge (y = 0). An obstruction covers all
+other metal from Metal1 to Metal5, and TopMetal1 carries only the supply stripes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Pin
+     - Layer
+     - Place (um)
+   * - A0, A1, A2, A3
+     - Metal3
+     - x = 1.045, 2.005, 4.885, 5.845
+   * - CE, WE, CLK
+     - Metal3
+     - x = 7.765, 8.725, 9.685
+   * - D0 to D15
+     - Metal3
+     - x = 13.305 + 2.90 i
+   * - Q0 to Q15
+     - Metal5
+     - x = 12.895 + 2.90 i
+   * - PD
+     - Metal5
+     - x = 66.43
+   * - VDD
+     - TopMetal1
+     - stripes x = 0.01 to 1.65 and 63.51 to 65.15, whole height
+   * - VSS
+     - TopMetal1
+     - stripes x = 3.35 to 4.99 and 60.23 to 61.87, whole height
+   * - VDDA
+     - Metal4
+     - x = 62.59 to 66.83, y = 68.86 to 118.84, at the right edge
 
 Operating conditions
 --------------------
@@ -358,6 +400,19 @@ stays a schematic.
 Layout
 ------
 
+The whole macro is one GDS of 66.83 x 119.08 um (7,958.1 um2), drawn by
+``layout/pharam.py`` from the five blocks below, placed by abutment and joined by straight
+straps. It is clean in the kit's DRC, matches ``cells/pharam.sp`` in LVS (3,727 devices) and
+its LEF passes the sign-off run's check (``signoff/pharam_macro.toml``). The decoder stands
+left of the 16 columns, the header strip right of the bitcells, and the control block under
+both. Four TopMetal1 stripes carry VDD and VSS over the whole height, and each Q climbs to
+Metal5 at its column's foot and runs down across the control block to the bottom edge. For
+comparison, the kit's smallest single-port SRAM macro (RM_IHPSG13_1P_256x16, 4 kb) is
+236.8 x 118.78 um in the kit's LEF.
+
+.. image:: pharam.png
+   :width: 40%
+
 The critical column is 2.90 um wide, the pitch of the bitcell, and 89.54 um tall between
 rail centres: 16 bitcells of 2.90 um by 3.53 um above eight rows of periphery. It is clean in
 the kit's DRC and matches its schematic in LVS (``signoff/pharam_column.toml``). The picture
@@ -390,6 +445,15 @@ NMOS below them, and VDDAV and VDDA on wide Metal2 and Metal3 straps.
 
 Both are clean in the kit's DRC, match their schematics in LVS and pass their own row on the
 extraction (``signoff/pharam_rowdec.toml`` and ``signoff/pharam_header.toml``).
+
+The control block (``layout/pharam_ctrl.py``) is 66.83 um wide and 28.70 um tall
+(1,918 um2): its 58 kit cells are fixed at sites by the project's own OpenROAD script in
+seven rows, every instance kept as in ``cells/pharam_ctrl.sp``, with fill cells only, and routed on
+Metal2 to Metal4. The delay chain's buffers abut in one run, so the chain's wire is as short
+as the row allows. It is clean in DRC, matches its schematic in LVS and passes the control
+bench's ``ctrl_order`` row on its extraction (``signoff/pharam_ctrl.toml``). The floorplans,
+pins and straps of the control block and the macro are in ``doc/notes/ctrl-layout.md`` and
+``doc/notes/macro-layout.md``.
 
 Self-test controller
 --------------------

@@ -345,9 +345,9 @@ the sign-off rules and the stock flow's scripts. The failing cases are hand esti
      - The area budget of 6,500 um2 could not be met (about 7,650 um2 before straps).
      - Serious
      - The budget is 8,000 um2. The decoder is drawn in 1,134 um2, the header strip in
-       440 um2 and the control block, placed in six rows, in 1,665 um2. The macro is
-       66.83 x 115.30 um.
-     - ``signoff run signoff/pharam_macro.toml`` records ``pharam.area_um2``, 7,705.5 um2, and
+       440 um2 and the control block, placed in seven rows, in 1,918 um2. The macro is
+       66.83 x 119.08 um.
+     - ``signoff run signoff/pharam_macro.toml`` records ``pharam.area_um2``, 7,958.1 um2, and
        ``layout/pharam.py`` prints it with each block's share.
    * - P2
      - The stock flow removes the delay chain's buffers and buffers clk_buf, so the control

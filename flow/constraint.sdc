@@ -29,10 +29,11 @@ set_output_delay -clock clk -max $macro_setup $macro_pins
 set_output_delay -clock clk -min [expr {-$macro_hold}] $macro_pins
 
 # macro outputs
-# Q is valid t_ACC after the read's edge, at worst 4.603 ns at the lowest supply (access
-# bench, extracted column, ss, 0.95 V, -40 C), and holds until t_OH after the next read's
-# edge, at least 0.805 ns (access bench, extracted column, ff, 1.32 V, -40 C).
-set macro_access 4.603
+# Q is valid t_ACC after the read's edge, at worst 5.028 ns at the lowest supply (access
+# bench, extracted blocks, ss, 0.95 V, -40 C), and holds until t_OH after the next read's
+# edge. The hold keeps 0.805 ns, the smaller of two runs at ff, 1.32 V, -40 C (0.860 ns
+# with the control block extracted).
+set macro_access 5.028
 set macro_output_hold 0.805
 set_input_delay -clock clk -max $macro_access [get_ports {mem_q[*]}]
 set_input_delay -clock clk -min $macro_output_hold [get_ports {mem_q[*]}]

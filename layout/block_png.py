@@ -8,6 +8,20 @@ import klayout.db as db
 import klayout.lay as lay
 
 
+def kit_view(layout, top):
+    """A view of one cell on a white ground, in the kit's layer colours, with no text."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(layout, False)
+    view.active_cellview().cell = top
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+    return view
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw one block of a GDS into a PNG")
     parser.add_argument("gds")
@@ -29,15 +43,7 @@ def main():
     top.insert(db.CellInstArray(block.cell_index(), db.Trans(rotation)))
 
     # draw it with the kit's layer colours
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.show_layout(layout, False)
-    view.active_cellview().cell = top
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    view = kit_view(layout, top)
     view.max_hier()
     view.zoom_fit()
 

@@ -25,6 +25,18 @@ PIN_SIZE = 0.1
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
+def box(cell, layer, x1, y1, x2, y2):
+    """Insert a rectangle given by two corners, in database units."""
+    import klayout.db as db
+
+    cell.shapes(cell.layout().layer(*layer)).insert(
+        db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def centred(cell, layer, x, y, width, height):
+    box(cell, layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
 def mark_ports(cell, outline):
     """Draw the outline (x1, y1, x2, y2 in um) on the boundary layer, and a pin square under
     every label of the cell that names a port of its schematic in cells/."""

@@ -10,6 +10,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import block_png  # noqa: E402
 import pharam_bitcell as bitcell  # noqa: E402
 import pharam_column as column  # noqa: E402
 import pharam_header as header  # noqa: E402
@@ -17,7 +18,7 @@ import pharam_lef  # noqa: E402
 import pharam_rowdec as rowdec  # noqa: E402
 
 # Layers
-from layers import BOUNDARY, LABEL, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3  # noqa: E402
+from layers import BOUNDARY, LABEL, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3, box, centred  # noqa: E402
 
 VIA4 = (66, 0)
 METAL5 = (67, 0)
@@ -80,15 +81,6 @@ VDDA_BOX = (ARRAY_RIGHT + header.VDDA_STRAP[0], BASE + header.STRAP_BOTTOM, RIGH
 # Top-edge pins of the control block and the block inputs they feed
 DECODER_INPUTS = {"AQ0": "A0", "AQ1": "A1", "AQ2": "A2", "AQ3": "A3", "WCLK": "WCLK", "RCLK": "RCLK"}
 BOTTOM_PINS = ["CLK", "CE", "WE"] + [f"A{k}" for k in range(4)] + [f"D{k}" for k in range(COLUMNS)]
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*layer)).insert(
-        db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def centred(cell, layer, x, y, width, height):
-    box(cell, layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
 def label(cell, layer, text, x, y):
@@ -318,16 +310,7 @@ def picture(layout, top, ctrl, path):
         top.shapes(names).insert(region.moved(x - middle.x, y - middle.y))
 
     # Draw with the kit's colours, pin and label layers hidden
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.show_layout(layout, False)
-    view.active_cellview().cell = top
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    view = block_png.kit_view(layout, top)
     for node in view.each_layer():
         if node.source_datatype in (2, 25):
             node.visible = False

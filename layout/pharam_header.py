@@ -8,7 +8,7 @@ import klayout.db as db
 
 # Layers
 from layers import (ACTIV, CONT, GATPOLY as POLY, LABEL, METAL1, METAL2, METAL3,  # noqa: E402
-                    NWELL, PSD, VIA1, VIA2, mark_ports)
+                    NWELL, PSD, VIA1, VIA2, box, centred, mark_ports)
 
 # Rules in nm, from the SG13G2 layout rules
 CONTACT = 160
@@ -49,15 +49,6 @@ BAR_Y = 3500
 PAD_Y = 3900
 NMOS_Y = 4300
 VSS_RAIL_Y = 5810
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*layer)).insert(
-        db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def centred(cell, layer, x, y, width, height):
-    box(cell, layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
 
 
 def label(cell, layer, text, x, y):

@@ -7,21 +7,40 @@ decoupled two-transistor read port, so a read never disturbs the latch. The read
 single-ended, precharged, held by a keeper and sensed by a skewed inverter. A PMOS header
 cuts the array supply in power-down, and the data is lost.
 
-The critical column (16 cells, precharge, keeper, sense, output latch, Q driver and write
-driver), the row decoder with its wordline drivers and the power-down header are drawn in
-klayout.db scripts, each clean in the kit's DRC and in LVS in a sign-off configuration of its
-own. Every whole-macro bench simulates the capacitance-only extraction of the column (in all
-16 columns), the decoder and the header, and the cell margin benches simulate the extracted
-bitcell. The control block is still a schematic with estimated wire loads.
+![pharam](doc/pharam.png)
+
+The whole macro is drawn: one GDS of 66.83 x 119.08 um (7,958.1 um2), clean in the kit's DRC
+and in LVS against `cells/pharam.sp`, with its pins on metal, a boundary and a LEF abstract
+(`build/layout/pharam.lef`) that the sign-off run checks. The kit's smallest single-port SRAM
+macro, RM_IHPSG13_1P_256x16, is 236.8 x 118.78 um (28,127 um2) in the kit's LEF for 4 kb, so
+pharam takes 27% of its area for a sixteenth of its bits. Its 8T cell and its own decoder,
+control and header suit a small buffer that must read in 5 ns down to 0.95 V, where a
+compiled array's density does not pay.
+
+| Block | Drawn by | Size |
+|---|---|---|
+| 16 columns (16 bitcells, precharge, keeper, sense, output latch, Q driver, write driver) | `layout/pharam_column.py`, with `layout/pharam_bitcell.py` | 2.90 x 89.54 um each |
+| Row decoder and wordline drivers, rotated kit cells | `layout/pharam_rowdec.py` | 12.63 x 89.78 um |
+| Power-down header, 64 fingers of 2 um | `layout/pharam_header.py` | 7.80 x 56.48 um |
+| Control block, 58 kit cells placed and routed by OpenROAD | `layout/pharam_ctrl.py`, `layout/pharam_ctrl.tcl` | 66.83 x 28.70 um |
+| Macro, blocks abutted and joined by straight straps | `layout/pharam.py`, `layout/pharam_lef.py` | 66.83 x 119.08 um |
+
+Each block is clean in DRC and LVS in a sign-off configuration of its own, with one row on
+that block alone, and the assembled macro in `signoff/pharam_macro.toml`. Every figure below
+says which view it comes from. In `signoff/pharam.toml` every whole-macro bench simulates
+the capacitance-only extractions of all five blocks (the column in all 16 places), joined by
+the ideal nets of `cells/pharam.sp`, and the cell margin benches simulate the extracted
+bitcell. The macro's own row simulates the extraction of the whole assembled GDS, with the
+straps between the blocks.
 
 A March C- self-test controller with two retention pauses (`rtl/pharam_bist.sv`) comes with
 the macro, with a behavioural model of the macro for SoC simulation (`rtl/pharam.sv`). The
 controller is placed and routed with the kit's stock OpenROAD flow. A Python model predicts
 the read access from block runs and the bit-fail probability from the cell margins.
 
-`doc/datasheet.rst` is the user guide: pins, operation, timing, power, margins, the model,
-every specification row with its figure and the run that made it, and the layout.
-`doc/selftest.rst` tells the tester how to run the self-test.
+`doc/datasheet.rst` is the user guide: pins and their coordinates, operation, timing, power,
+margins, the model, every specification row with its figure and the run that made it, and
+the layout. `doc/selftest.rst` tells the tester how to run the self-test.
 
 ## Block diagram
 
@@ -46,9 +65,15 @@ every specification row with its figure and the run that made it, and the layout
 
 ## Layout
 
-The pictures lie on their side, bottom edge at the left. The column is 2.90 by 89.54 um, the
-decoder abuts its left edge with its wordlines at the column's heights, and the header strip
-lies along the array's other edge. `make pictures` draws them from `build/layout/`.
+The macro's picture at the top shows the decoder left of the 16 columns, the header strip
+right of the cells and the control block under both. The block pictures below lie on their
+side, bottom edge at the left. The column is 2.90 by 89.54 um, the decoder abuts its left
+edge with its wordlines at the column's heights, and the header strip lies along the array's
+other edge. Q leaves each column's foot on Metal5 and runs straight down across the control
+block, which routes on Metal2 to Metal4 only, to the macro's bottom edge beside D. The
+floorplan, pins, straps and power plan are in `doc/notes/macro-layout.md`, and the control
+block's placement in `doc/notes/ctrl-layout.md`. `make pictures` draws every picture from
+`build/layout/`.
 
 | Block | Size | Picture |
 |---|---|---|
@@ -119,8 +144,9 @@ failed is on the pending list, and is not a sign-off.
 | Command | What it does |
 |---|---|
 | `make` | runs the typical checkerboard and prints its table |
-| `make layout` | draws the bitcell, the column, the decoder and the header into `build/layout/` |
-| `make pictures` | draws the layout pictures of the column, the decoder and the header into `doc/` |
+| `make layout` | draws the bitcell, the column, the decoder and the header, places and routes the control block with OpenROAD, and assembles the macro with its LEF into `build/layout/` |
+| `make pictures` | draws the layout pictures of the column, the decoder, the header and the macro into `doc/` |
+| `make rail-drop` | adds the rail drop computed from the drawn straps to the header drop of the last `signoff run signoff/pharam.toml` and prints the table |
 | `make test` | builds the generated netlist, the stimulus and the layout, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make generate` | rewrites `cells/pharam.sp` and `benches/stimulus/` after a change of the macro or a pattern |
 | `make input-timing` | searches the setup and hold of A, D, WE and CE at ss and ff and prints the table, about 41 CPU minutes, not part of `make test` |
@@ -143,8 +169,8 @@ failed is on the pending list, and is not a sign-off.
 | `tb/` | the self-test bench, its decoder-fault wrapper and the reset test |
 | `flow/` | the self-test's flow script, its ORFS configuration, SDC, report script and layout picture script |
 | `benches/` | ngspice decks, one a bench; `benches/stimulus/` is typed out by `pharam/stimulus.py` |
-| `layout/` | klayout.db scripts of the bitcell, the column, the decoder and the header, their shared layer table, and the script of the layout pictures |
+| `layout/` | klayout.db scripts of the bitcell, the column, the decoder, the header and the macro, the macro's LEF writer, the control block's OpenROAD script and its driver, their shared layer table, the rail resistance script and the script of the layout pictures |
 | `pharam/` | measurement code: butterfly square, write flip, retention voltage, checkerboard, the input timing search, the layout rule script; the model and its sweep; the datasheet tables and plots |
 | `tests/` | unit tests of the measurement code, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | `pharam.toml` (the macro, kind models), `pharam_column.toml`, `pharam_rowdec.toml` and `pharam_header.toml` (the drawn blocks, kind analog), the copy of the locked rows, and the pending list |
+| `signoff/` | `pharam.toml` (the macro's rows on its extracted blocks, kind models), `pharam_column.toml`, `pharam_rowdec.toml`, `pharam_header.toml` and `pharam_ctrl.toml` (the drawn blocks, kind analog), `pharam_macro.toml` (the assembled macro, kind analog), the copy of the locked rows, and the pending list |
 | `doc/` | the datasheet and its plots, the self-test guide, the design review table, the design notes, and the recorded sweeps |

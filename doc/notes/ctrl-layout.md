@@ -35,19 +35,20 @@ die.
 
 | Item | Value |
 |---|---|
-| Die | 66.83 x 24.92 um, 1,665.4 um2 |
-| Core | x = 0.565 to 66.325 um (137 sites of 0.48 um), y = 1.12 to 23.80 um (6 rows of 3.78 um) |
-| Cells | 54 kit cells (22 flip-flops, 5 ties, 27 gates and buffers), 1,375.3 um2, 92.2% of the core |
-| Outer rails | VSS at both edges, since row 0 is unflipped and the rows alternate |
-| NWell | 2.86 um from the bottom edge and 2.87 um from the top edge |
+| Die | 66.83 x 28.70 um, 1,918.0 um2 |
+| Core | x = 0.565 to 66.325 um (137 sites of 0.48 um), y = 1.12 to 27.58 um (7 rows of 3.78 um) |
+| Cells | 58 kit cells (22 flip-flops, 4 clock gates, 5 ties, 27 gates and buffers), 1,484.2 um2, 85.3% of the core |
+| Outer rails | VSS at the bottom edge and VDD at the top, since row 0 is unflipped and the rows alternate |
+| NWell | 2.86 um from the bottom edge and 0.73 um from the top edge, on VDD like the column periphery and the decoder above it |
 
 Every cell is fixed by the script at a site and row. Detailed placement then moves nothing,
 and the gaps take sg13g2_fill_1 to sg13g2_fill_8, which hold no devices.
 
 | Row | y (um) | Cells, left to right |
 |---|---|---|
-| 5 | 20.02 to 23.80 | XDLY1 to XDLY8 from x = 0.565, XWENWIN, XWIN, XRCLK, XWCLK, XDLY9 to XDLY14 and XWENB, then XLATEN, XLAT, XPRE, XWEN and XPDB at the right end (x = 50.005 to 66.325) under their pins |
-| 1 to 4 | 4.90 to 20.02 | XAQ0 to XAQ3 stacked at x = 0.565 under the A and AQ pins, and XDQ0 to XDQ15 in four columns of four at x = 13.525, 26.485, 39.445 and 52.405, each under its four D and DQ pins |
+| 6 | 23.80 to 27.58 | XDLY1 to XDLY8 from x = 0.565, XWENWIN, XWIN, XRCLK, XWCLK, XDLY9 to XDLY14 and XWENB, then XLATEN, XLAT, XPRE, XWEN and XPDB at the right end under their pins |
+| 2 to 5 | 8.68 to 23.80 | XAQ0 to XAQ3 stacked at x = 0.565 under the A and AQ pins, and XDQ0 to XDQ15 in four columns of four at x = 13.525, 26.485, 39.445 and 52.405, each under its four D and DQ pins |
+| 1 | 4.90 to 8.68 | XDCG0 to XDCG3, each clock gate under its group of four data flops |
 | 0 | 1.12 to 4.90 | XTIEA, XWEQ, XTIED0, XCLKBUF, XRDEN, XWRGO, XTIED1, XCEQ, XTIED2 from x = 0.565, and XTIED3 at x = 57.205 |
 
 The chain's cells abut in order, with clk_late's loads beside XDLY8, so the wire on the chain
@@ -81,12 +82,16 @@ x = 65.6 um to the right edge, within 0.5 um of the top edge.
 
 | Check | Command | Result |
 |---|---|---|
-| Placement and routing | `$PYTHON_EXE layout/pharam_ctrl.py build/layout` | 0 routing violations, 66.83 x 24.92 um |
+| Placement and routing | `$PYTHON_EXE layout/pharam_ctrl.py build/layout` | 0 routing violations, 66.83 x 28.70 um |
 | DRC, kit's KLayout deck | `signoff run signoff/pharam_ctrl.toml -j 2` | no violation |
-| LVS against `cells/pharam_ctrl.sp` | same, or `signoff extract signoff/pharam_ctrl.toml` | 850 devices and 51 ports match |
-| Extraction, capacitance only | same | 584.4 fF of wiring |
+| LVS against `cells/pharam_ctrl.sp` | same, or `signoff extract signoff/pharam_ctrl.toml` | 981 devices and 505 nets match |
+| Extraction, capacitance only | same | 648.1 fF of wiring |
 | ctrl_order, extracted block with the schematic decoder | same | 0 at tt, ss and ff |
-| Verdict | same | SIGNOFF PASS, 183 to 205 s of wall time and 282 to 317 CPU s in two runs |
+| Verdict | same | SIGNOFF PASS |
+
+The figures above are for the block as built, with the four data flop clock gates in seven
+rows (`doc/notes/data-flop-clock-gates.md`). The tables below were made with the six-row
+block before the gates, except the last line of each, which names the seven-row block.
 
 The chain margin row (ctrl_chain_margin, at least 30%) is run from the whole-macro
 configuration, where the control block and the decoder are both simulated from their
@@ -100,6 +105,7 @@ from the CLK edge.
 | ss, 1.08 V, -40 C | extracted | 46.91% | 1.530 ns | 1.041 ns | 1.916 ns | 81 s |
 | tt, 1.2 V, 27 C | extracted | 46.42% | 0.945 ns | 0.645 ns | 1.181 ns | 86 s |
 | ff, 1.32 V, 125 C | extracted | 42.02% | 0.668 ns | 0.470 ns | 0.845 ns | 99 s |
+| ss, 1.08 V, -40 C | extracted, seven rows with the clock gates | 49.26% | | | | |
 
 The extraction lengthens the clock side more than the decoder side. The kit's schematic cells
 carry no wiring of their own, and the extraction adds it to all eleven stages from clk_buf
@@ -117,10 +123,13 @@ bench that simulates the extracted block will see the read access grow by about 
 | 6, 0.84 um margins | 66.83 x 24.36 um, 1,628.0 um2 | global placement of every cell | DRC M3.a, LVS short | | |
 | 6 | 66.83 x 24.92 um | global placement of every cell | SIGNOFF PASS | 65.28% | 2.201 ns |
 | 6 | 66.83 x 24.92 um | flip-flops and ties fixed, the rest by wire length | DRC clean, LVS match | 50.52% | 1.960 ns |
-| 6 | 66.83 x 24.92 um | every cell fixed, as built | SIGNOFF PASS | 46.91% | 1.916 ns |
+| 6 | 66.83 x 24.92 um | every cell fixed | SIGNOFF PASS | 46.91% | 1.916 ns |
+| 7 | 66.83 x 28.70 um | every cell fixed, clock gates in row 1, as built | SIGNOFF PASS | 49.26% | |
 
-Six rows is the least that can hold the cells, since five rows of 137 sites give 1,242.9 um2
-against 1,375.3 um2 of cells. The detailed router clears six rows at 92% in a few iterations. With
+Six rows was the least that could hold the cells without the clock gates, since five rows of
+137 sites give 1,242.9 um2 against 1,375.3 um2 of cells, and the router cleared six rows at
+92% in a few iterations. With the gates the cells fill 1,484.2 um2, 99.5% of six rows, so the
+block has seven. With
 every cell left to the global placer, the chain's cells lay scattered over the block, and
 their wire delayed the wordline clock by another 0.26 ns at ss.
 

@@ -6,8 +6,8 @@ enters. You draw it into `build/layout/pharam_header.gds`, top cell `pharam_head
 
     $PYTHON_EXE layout/pharam_header.py build/layout
 
-The outline is 440.5 um2. Signoff reports 438.9 um2, the box of the drawn shapes, which
-starts at the VDD well 0.21 um above the outline's lower edge.
+The outline is 440.5 um2, drawn on the boundary layer (189/4), and signoff reports the same
+figure.
 
 ## Devices
 
@@ -36,7 +36,7 @@ x runs across the strip from the array edge, y along it from the array's lowest 
 | Driver NMOS | 2.50 to 7.25 | 4.30 to 5.30 | XDIS, XN2 and XN1, under the VSS rail and substrate tie at y = 5.81 |
 | Header PMOS | 2.40 to 4.40 | 6.60 to 39.54 | 64 gates across the strip at 0.51 um pitch, joined on a contacted poly spine at x = 1.80 to 2.10 |
 | VDDA well tie | 4.80 to 5.10 | 6.60 to 39.54 | N+ tie along the whole finger stack, source strips run onto it on Metal1 |
-| VDDAV strap | 0 to 3.30 | 6.50 to 56.48 | Metal2 and Metal3 over the drains, Metal2 narrowed to 1.40 um down to y = 2.0 |
+| VDDAV strap | 0.10 to 3.30 | 6.50 to 56.48 | Metal2 and Metal3 over the drains, Metal2 narrowed to 1.40 um down to y = 2.0 |
 | Landing spine | 0.40 to 1.50 | 2.00 to 56.48 | Metal1, with two Via1 columns to the VDDAV strap |
 | VDDA strap | 3.56 to 7.80 | 6.50 to 56.48 | Metal2 and Metal3 over the sources and the well tie |
 
@@ -176,3 +176,20 @@ the strip.
 The VDDAV strap runs on down to y = 2.0 um on Metal2, 1.40 um wide, left of the driver's
 header gate line, and the Metal1 landing spine covers the same span, so every VDDA rail of
 the array lands on the strap.
+
+## Strap against the last column
+
+### What failed
+
+The first DRC of the assembled macro found M2.b and M2.e at the seam between the array and
+the header.
+
+### Cause
+
+The VDDAV strap began on Metal2 at the strip's own x = 0, while the last column's WBLB track
+lies 0.165 um inside the array. A strap wider than 0.39 um must keep 0.24 um from it (M2.e).
+
+### Fix
+
+The strap starts 0.10 um in from the array edge. The header's own configuration still ends
+SIGNOFF PASS, and the rail resistance script takes the 3.20 um strap.

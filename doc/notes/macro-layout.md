@@ -22,37 +22,37 @@ writes the abstract again from the GDS.
 
 Coordinates are in the column's frame, so the decoder lies left of x = 0 and the control
 block below y = 0. The outline is the box on layer 189/4, and the LEF gives its lower left
-corner as ORIGIN 12.63 25.52.
+corner as ORIGIN 12.63 29.30.
 
 | Block | Origin (um) | Size (um) | Area (um2) |
 |---|---|---|---|
 | pharam_rowdec | (0, 0), drawn left of x = 0 | 12.63 x 89.78 | 1,133.9 |
 | pharam_column, 16 placed | (2.90 i, 0), i = 0 to 15, none mirrored | 2.90 x 89.54 each | 16 x 259.7 |
 | pharam_header | (46.40, 33.06) | 7.80 x 56.48 | 440.5 |
-| pharam_ctrl | lower left corner at (-12.63, -25.52) | 66.83 x 24.92 | 1,665.4 |
-| pharam | lower left corner at (-12.63, -25.52) | 66.83 x 115.30 | 7,705.5 |
+| pharam_ctrl | lower left corner at (-12.63, -29.30) | 66.83 x 28.70 | 1,918.0 |
+| pharam | lower left corner at (-12.63, -29.30) | 66.83 x 119.08 | 7,958.1 |
 
 The control block's top edge is 0.60 um below the columns and the decoder, because each
 column's VSS via pad on Metal3 reaches 0.38 um below the column's frame and the control block
 routes Metal3 up to its own edge. Its height H is read from its own boundary, so the macro is
-66.83 x (90.38 + H) um. The blocks fill 7,395 um2 of the outline. The rest is the corner
+66.83 x (90.38 + H) um. The blocks fill 7,647.6 um2 of the outline. The rest is the corner
 right of the periphery (x 46.40 to 54.20, y 0 to 33.06), which carries the control lines,
 the 0.60 um gap over the control block and the 0.24 um of decoder well above the columns.
 
 ## Pins
 
 Every port of `.subckt pharam` has a pin shape and a label in the top cell. The signal pins
-are 0.20 um wide and 0.40 um long and touch the bottom edge at y = -25.52 um.
+are 0.20 um wide and 0.40 um long and touch the bottom edge at y = -29.30 um.
 
 | Pin | Layer | Edge | x (um) | y (um) |
 |---|---|---|---|---|
-| A0, A1, A2, A3 | Metal3 | bottom | -11.585, -10.625, -7.745, -6.785 | -25.52 |
-| CE, WE, CLK | Metal3 | bottom | -4.865, -3.905, -2.945 | -25.52 |
-| D0 to D15 | Metal3 | bottom | 0.675 + 2.90 i | -25.52 |
-| Q0 to Q15 | Metal5 | bottom | 0.265 + 2.90 i | -25.52 |
-| PD | Metal5 | bottom | 53.80 | -25.52 |
-| VDD | TopMetal1 | whole height | -12.62 to -10.98 and 50.88 to 52.52 | -25.52 to 89.78 |
-| VSS | TopMetal1 | whole height | -9.28 to -7.64 and 47.60 to 49.24 | -25.52 to 89.78 |
+| A0, A1, A2, A3 | Metal3 | bottom | -11.585, -10.625, -7.745, -6.785 | -29.30 |
+| CE, WE, CLK | Metal3 | bottom | -4.865, -3.905, -2.945 | -29.30 |
+| D0 to D15 | Metal3 | bottom | 0.675 + 2.90 i | -29.30 |
+| Q0 to Q15 | Metal5 | bottom | 0.265 + 2.90 i | -29.30 |
+| PD | Metal5 | bottom | 53.80 | -29.30 |
+| VDD | TopMetal1 | whole height | -12.62 to -10.98 and 50.88 to 52.52 | -29.30 to 89.78 |
+| VSS | TopMetal1 | whole height | -9.28 to -7.64 and 47.60 to 49.24 | -29.30 to 89.78 |
 | VDDA | Metal4 | right | 49.96 to 54.20 | 39.56 to 89.54 |
 
 A, D, CLK, CE and WE are the control block's own Metal3 pins, and their places are read
@@ -124,23 +124,27 @@ The nearest VDDAV well lies 39.0 um above the control block's wells.
 | Check | Result | Run |
 |---|---|---|
 | DRC, the kit's KLayout decks (main and maximal) | 0 errors | `signoff run signoff/pharam_macro.toml -j 2` |
-| LVS against `cells/pharam.sp` | match, 3,647 devices, 1,599 nets | same, and `signoff extract signoff/pharam_macro.toml` |
-| Capacitance-only extraction | 3,002.5 fF of wiring (pharam.wiring_fF) | same |
+| LVS against `cells/pharam.sp` | match, 3,727 devices, 1,643 nets | same, and `signoff extract signoff/pharam_macro.toml` |
+| Capacitance-only extraction | 3,070.7 fF of wiring (pharam.wiring_fF) | same |
 | LEF | size, 43 pins on their own nets' metal, all metal covered | same |
-| Area (pharam.area_um2) | 7,705.5 um2 | same |
-| Read access, ss, 1.08 V, -40 C, whole extracted macro | 3.146 ns, at most 5.0 ns | same |
-| Output hold and read errors in the same run | 2.292 ns, 0 | same |
+| Area (pharam.area_um2) | 7,958.1 um2 | same |
+| Read access, ss, 1.08 V, -40 C, whole extracted macro | 3.110 ns, at most 5.0 ns | same |
+| Output hold and read errors in the same run | 2.275 ns, 0 | same |
 | DRC and LVS without the control block | 0 errors, match of 3,035 devices | `layout/pharam.py --without-ctrl`, against `cells/pharam.sp` less Xctrl with the edge nets as ports |
 
-The access row runs once, at ss and -40 C, the slowest condition. Every other row runs on the
-blocks in `signoff/pharam.toml`. The whole run took 3.7 CPU minutes (220 s) on two cores, of
-which the access transient took about 180 s.
+The figures are those of the macro with the seven-row control block and its data flop clock
+gates (`doc/notes/data-flop-clock-gates.md`). The access row runs once, at ss and -40 C, the
+slowest condition. Every other row runs on the blocks in `signoff/pharam.toml`. With the
+six-row block, the whole run took 3.7 CPU minutes (220 s) on two cores, of which the access
+transient took about 180 s.
 
-The access reads 3.146 ns on the whole extracted macro against 2.885 ns in
-`signoff/pharam.toml`, where the control block is a schematic with estimated wire loads.
-That is 9% more, inside the 5 ns row. The extraction puts 51 fF of wire on LAT, 21 fF on
-PRE_B and 60 fF on WEN_DRV, which run across all 16 columns, and 10 to 11 fF on WCLK and
-RCLK.
+The access reads 3.110 ns on the whole extracted macro, against 3.110 ns in
+`signoff/pharam.toml` with the extracted blocks joined by ideal nets
+(`signoff sim signoff/pharam.toml access --corner ss --at temp=-40`) and 2.885 ns in the
+last release, where the control block was a schematic. The straps between the blocks add
+nothing measurable, and the control block's own wiring adds 0.23 ns
+(`doc/notes/ctrl-layout.md`). The extraction puts 51 fF of wire on LAT, 21 fF on PRE_B and
+60 fF on WEN_DRV, which run across all 16 columns, and 10 to 11 fF on WCLK and RCLK.
 
 ## What failed
 

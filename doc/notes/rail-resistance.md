@@ -1,7 +1,8 @@
 # Array rail resistance
 
 The extraction that every bench simulates is capacitance only, so the resistance between
-the header and the cells is computed here by hand and added to the simulated header drop.
+the header and the cells is computed from the drawn geometry and added to the simulated
+header drop.
 The figures are from the drawn geometry of `layout/pharam_header.py` and
 `layout/pharam_bitcell.py`, the kit's process figures and the runs named below. No figure
 here is from a simulation of the rails themselves.
@@ -37,7 +38,7 @@ height, with one Via1 on each VDDA rail, so the eight rails are joined in every 
 script solves this mesh by nodal analysis, with each rail fed at its right end and the
 written row's current spread over its 16 cells, and keeps the worst of the eight rails.
 
-In the strip, VDDAV runs on Metal2 and Metal3, each 3.3 um wide, with the 1.1 um Metal1
+In the strip, VDDAV runs on Metal2 and Metal3, each 3.2 um wide, with the 1.1 um Metal1
 landing spine beside them. Its current is collected along the 32.94 um finger stack and then
 runs 13.4 um on to the farthest rail (y = 52.95 um). VDDA runs on Metal2 and Metal3, each
 4.24 um wide, from a pin at the middle of the stack. The strip's figure also holds the
@@ -63,87 +64,17 @@ precharged from VDD.
 
 ## Script
 
-```python
-import numpy as np
+`layout/rail_resistance.py` computes the figures. It reads the dimensions from the layout
+scripts (the bitcell's pitch, rail and track widths, the header's finger stack, straps and
+landing spine), solves the rail mesh by nodal analysis and adds the strip in series. Given
+the values table of a sign-off run, it adds the rail drop to the simulated header drop at
+each condition, and it fails when a condition's figure is missing. Run it after
+`signoff run signoff/pharam.toml` with
 
-# sheet resistance (ohm/sq, typical and maximum), temperature coefficient (1/K)
-METAL1 = (0.110, 0.135, 3400e-6)
-METAL2 = METAL3 = (0.088, 0.103, 3500e-6)
-VIA1, CONTACT = 9.0, 17.0
+    make rail-drop
 
-
-def ohms(metal, length, width, temp, worst):
-    typical, most, tc = metal
-    return (most if worst else typical) * length / width * (1 + tc * (temp - 27))
-
-
-def parallel(*values):
-    return 1 / sum(1 / v for v in values)
-
-
-def rail_alone(temp, worst):
-    # one 0.30 um Metal1 rail fed at its right end, 16 equal taps at 2.90 um
-    return ohms(METAL1, 2.90, 0.30, temp, worst) * sum(range(1, 17)) / 16
-
-
-def rail_mesh(temp, worst):
-    # eight rails, joined in every column by the bitcell's 0.20 um Metal2 VDDA track
-    # through one Via1 a rail; the written row draws 1 A, 1/16 in each column
-    rails, columns = 8, 16
-    rail = ohms(METAL1, 2.90, 0.30, temp, worst)
-    track = ohms(METAL2, 2 * 3.53, 0.20, temp, worst)
-    count = 2 * rails * columns
-    g = np.zeros((count, count))
-
-    def join(a, b, resistance):
-        g[[a, b], [a, b]] += 1 / resistance
-        g[a, b] -= 1 / resistance
-        g[b, a] -= 1 / resistance
-
-    for r in range(rails):
-        for c in range(columns):
-            m1, m2 = r * columns + c, (rails + r) * columns + c
-            join(m1, m2, VIA1)
-            if c + 1 < columns:
-                join(m1, m1 + 1, rail)
-            if r + 1 < rails:
-                join(m2, m2 + columns, track)
-        g[r * columns + columns - 1, r * columns + columns - 1] += 1 / rail
-    drops = []
-    for loaded in range(rails):
-        current = np.zeros(count)
-        current[loaded * columns:(loaded + 1) * columns] = -1 / columns
-        drops.append(-np.linalg.solve(g, current).min())
-    return max(drops)
-
-
-def strip(temp, worst):
-    # VDDAV: collected along the 32.94 um finger stack, then 13.4 um on to the farthest rail
-    stack, beyond = 32.94, 52.95 - 39.54
-    vddav = parallel(ohms(METAL2, beyond, 3.3, temp, worst), ohms(METAL3, beyond, 3.3, temp, worst),
-                     ohms(METAL1, beyond, 1.1, temp, worst))
-    vddav += parallel(ohms(METAL2, stack, 3.3, temp, worst), ohms(METAL3, stack, 3.3, temp, worst)) / 2
-    # VDDA: from a pin at the middle of the stack, half the current each way
-    vdda = parallel(ohms(METAL2, stack / 2, 4.24, temp, worst), ohms(METAL3, stack / 2, 4.24, temp, worst)) / 4
-    # the rail's 0.4 um run onto the landing spine, and the fingers' contacts and vias
-    landing = ohms(METAL1, 0.4, 0.30, temp, worst)
-    fingers = CONTACT / (6 * 32) + CONTACT / (6 * 33) + VIA1 / 64 + VIA1 / (66 + 32)
-    return vddav + vdda + landing + fingers
-
-
-print("| Condition | Simulated | Current | Strip | Rail alone | Total | Rail mesh | Total |")
-print("|---|---|---|---|---|---|---|---|")
-for name, temp, worst, current, simulated in (
-        ("tt, 1.32 V, 27 C", 27, False, 0.684, 10.73),
-        ("ff, 1.32 V, 27 C", 27, False, 0.868, 10.19),
-        ("tt, 1.32 V, 125 C", 125, False, 0.618, 10.51),
-        ("ff, 1.32 V, 125 C", 125, False, 0.790, 9.80),
-        ("bound", 125, True, 0.868, 10.73)):
-    series, alone, mesh = strip(temp, worst), rail_alone(temp, worst), rail_mesh(temp, worst)
-    print(f"| {name} | {simulated:.2f} mV | {current:.3f} mA | {series:.2f} ohm | {alone:.2f} ohm"
-          f" | {simulated + current * (series + alone):.1f} mV | {mesh:.2f} ohm"
-          f" | {simulated + current * (series + mesh):.1f} mV |")
-```
+which reads `build/signoff/pharam/spec/values.csv`. Without an argument it prints the
+resistances and rail drops alone.
 
 ## Result
 
