@@ -145,7 +145,8 @@ Operating conditions
 
 The clock frequencies are those at which the checkerboard was written and read back without
 error at every corner. At 0.95 V the access bench also read correctly at 100 MHz at ss and
--40 C (4.60 ns, ``make access-sweep``, extracted column, schematic decoder), but only the 25 MHz checkerboard binds there.
+-40 C (5.028 ns with the extracted blocks, 4.60 ns in ``make access-sweep`` before the
+decoder and control block were drawn), but only the 25 MHz checkerboard binds there.
 
 Operation
 ---------
@@ -205,9 +206,9 @@ sg13g2_buf_2 with 100 ps edges and every Q loaded by 10 fF of wire and a kit fli
    * - Read access, CLK to Q
      - t_ACC
      -
-     - 4.603 ns
+     - 5.028 ns
      - 0.95 V, ss, -40 C
-     - access sweep, extracted column, schematic decoder and header
+     - access, extracted blocks (``signoff sim signoff/pharam.toml access --corner ss --at vdd=0.95 --at vdda=0.95 --at temp=-40``)
    * - Output hold, CLK to the first change of Q
      - t_OH
      - 0.801 ns
@@ -219,13 +220,13 @@ sg13g2_buf_2 with 100 ps edges and every Q loaded by 10 fF of wire and a kit fli
      - 0.111 ns
      -
      - ss and ff, 0.95 to 1.32 V (worst ss, 0.95 V, -40 C)
-     - input timing search, schematic control block and decoder
+     - input timing search, schematic control block and decoder, before the data flops' clock gates
    * - Input hold, CLK to A, D, WE and CE
      - t_H
      - 0.199 ns
      -
      - as above
-     - input timing search, schematic control block and decoder
+     - input timing search, schematic control block and decoder, before the data flops' clock gates
    * - Clock period
      - t_CYC
      - 10 ns
@@ -246,16 +247,19 @@ sg13g2_buf_2 with 100 ps edges and every Q loaded by 10 fF of wire and a kit fli
      - wake, extracted column, with the schematic 64 um header before it was widened
 
 The setup and hold times are taken where the input flip-flops' CLK to Q has grown by 10%
-(``make input-timing``, 8 transients a corner, ``doc/notes/input-timing.md``). All four
-inputs share one flip-flop type and one clock net, so they have the same window. The clock
+(``make input-timing``, 8 transients a corner, ``doc/notes/input-timing.md``). The clock
 reaches the flip-flops through a buffer, so the hold time at the pins is longer than the
-setup time.
+setup time. The data flip-flops now take their clock through clock gates enabled by WE, which
+adds the gate's delay to D's hold. The figures above were found before the gates and are not
+yet measured again, which stands in ``signoff/pending`` as ``input_timing``.
 
 Read access against supply at four corners and temperatures is shown below (``make
 access-sweep``, 16 runs of the access bench on the extracted column with the schematic
-decoder and header, before they were drawn, 45.5 CPU minutes,
-recorded in ``doc/access_sweep.csv``). The access stays within 5 ns down to 0.95 V, where it
-is 4.60 ns at ss and -40 C.
+decoder, header and control block, before they were drawn, 45.5 CPU minutes,
+recorded in ``doc/access_sweep.csv``). The drawn control block's wiring adds about 0.23 ns
+at ss, so at 0.95 V, ss and -40 C the access is now 5.028 ns against the plot's 4.60 ns. The
+specification holds access to 5 ns at 1.08 V, where the worst is in `Results`_. At 0.95 V
+only the 25 MHz checkerboard binds.
 
 .. image:: access_supply.png
 

@@ -6,6 +6,24 @@ the data pins go straight to the D inputs. The clock therefore reaches the flip-
 than it reaches the pin, which lowers the setup time seen at the pins and raises the hold
 time by the same amount.
 
+## Data flops behind clock gates
+
+The data flip-flops now take their clock from four clock gates enabled by WE
+(`doc/notes/data-flop-clock-gates.md`), so D is captured only at an edge where WE is high,
+and the gate's CLK to GCLK delay moves D's window later than the other inputs'. The deck
+carries the data group's test on a second control block with WE held high and drivers of
+its own. The table below was made before the gates and with the schematic control block.
+
+A rerun of `make input-timing` with the gates and the extracted control block
+(`signoff sim signoff/pharam.toml input_timing --corner ss --at vdd=0.95,1.08 -j 2`, the same
+at ff) did not finish: each of the four searches passed the bench's 30 minute limit while
+the machine ran eleven checkerboard runs beside it. Until it is rerun, the datasheet's t_S
+and t_H and the self-test flow's port constraints keep the figures below, which do not hold
+the gate's delay on D, and the rerun stands in `signoff/pending` as `input_timing`. The
+search first failed on the extracted decoder for another reason: the deck's stand-in write
+driver sg13g2_nand2_1 was missing from the bench's cell list, which the decoder's schematic
+had supplied before it was drawn. The list now names it.
+
 ## Results
 
 Figures from `make input-timing` (`signoff sim signoff/pharam.toml input_timing` at ss with

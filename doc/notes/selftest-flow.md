@@ -30,7 +30,8 @@ same figures. The slacks are OpenSTA's on the routed design with the extracted S
 | Run time | 72 s of wall time, 1.4 CPU minutes on 2 threads |
 
 The worst setup path at both corners starts at mem_q and ends in the fail address register,
-because mem_q arrives 4.603 ns into the cycle. The worst hold at the macro pins is 0.19 ns,
+because mem_q arrives 4.603 ns into the cycle (5.028 ns since the control block is drawn;
+the slacks in this note are from the earlier figure). The worst hold at the macro pins is 0.19 ns,
 from the address register to mem_a at the fast corner.
 
 ## Constraints
@@ -40,7 +41,7 @@ The clock is clk at 10 ns. Cells and nets are derated by 5%, early 0.95 and late
 | Ports | Late | Early | Source |
 |---|---|---|---|
 | mem_ce, mem_we, mem_a, mem_d (output delay) | 0.111 ns | -0.199 ns | worst setup and hold of the macro inputs (`doc/notes/input-timing.md`) |
-| mem_q (input delay) | 4.603 ns | 0.805 ns | t_ACC at ss, 0.95 V, -40 C and t_OH at ff, 1.32 V, -40 C |
+| mem_q (input delay) | 5.028 ns | 0.805 ns | t_ACC at ss, 0.95 V, -40 C on the extracted blocks, and t_OH at ff, 1.32 V, -40 C on the extracted column (0.860 ns with the extracted control block, the smaller kept) |
 | rst_n, test_en, test_resume, sys_* (input delay) | 3.0 ns | 0.5 ns | 30% and 5% of the period |
 | test_pause, test_done, test_fail, test_fail_addr (output delay) | 3.0 ns | 0 | 30% of the period |
 
