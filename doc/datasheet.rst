@@ -276,34 +276,39 @@ Power
      - Limit
    * - Active power, alternating write and read
      - tt, 1.2 V, 27 C, 100 MHz
-     - 0.280 mW
+     - 0.297 mW
      - 0.3 mW
    * - Standby current, whole macro, clock stopped
      - tt, 1.2 V, 27 C
-     - 0.040 uA
+     - 0.041 uA
      - 0.5 uA
    * - Standby current, whole macro, clock stopped
      - ff, 1.2 V, 125 C
-     - 6.81 uA
+     - 7.02 uA
      - 10 uA (stretch)
    * - Array rail drop across the header, writes and reads, simulated
      - tt and ff, 1.32 V, 27 and 125 C, 100 MHz
-     - 10.93 mV (tt, 27 C)
+     - 9.78 mV (tt, 27 C)
      - 20 mV
    * - The same with the drawn rails' resistance added
      - tt and ff, 1.32 V, 27 and 125 C
-     - 13.8 mV
+     - 11.9 mV (tt, 125 C)
      - 20 mV
 
-These figures come from the power and standby benches on the extracted column, decoder and
-header in the run
-named under `Results`_. The standby figure counts VDD and VDDA together, because cells leak
-into the read and write bitlines, which are held from VDD. The capacitance-only extraction
-leaves out the resistance of the header's straps and the array's VDDA rails. It is computed
-from the drawn geometry, with the kit's sheet resistance and metal's rise at 125 C, and
-adds at most 2.9 mV at typical sheet resistance and 3.7 mV at the kit's maximum
-(``doc/notes/rail-resistance.md``). The second line adds the 2.9 mV to the largest simulated
-drop.
+These figures come from the power and standby benches on the extracted column, decoder,
+header and control block in the run named under `Results`_. The active power is 0.297 mW
+because the data flip-flops take a clock edge only on writes, through four clock gates
+enabled by WE. Clocked on every read, the drawn control block's own wiring put it at
+0.302 mW (``doc/notes/data-flop-clock-gates.md``). The standby figure counts VDD and VDDA
+together, because cells leak into the read and write bitlines, which are held from VDD.
+
+The capacitance-only extraction leaves out the resistance of the header's straps and the
+array's VDDA rails. ``make rail-drop`` computes it from the drawn geometry of the layout
+scripts, with the kit's sheet resistance and metal's rise at 125 C, solves the rail mesh and
+adds the drop at each condition's peak current to the simulated drop of the same run. The
+rails add 2.0 to 2.9 mV at typical sheet resistance (the second line's worst is tt, 125 C)
+and at most 3.7 mV at the kit's maximum, 13.5 mV in all on the largest simulated drop
+(``doc/notes/rail-resistance.md``).
 
 Margins
 -------
@@ -392,12 +397,14 @@ Results
 -------
 
 Every figure in the table below comes from one whole ``make test``, run by ``.ci/run`` on a
-fresh clone with an empty HOME (of commit f1194a2, 2745 s of wall time and 330.3 CPU minutes on 8 cores). The worst figure of each row is given with the
-condition where it was found. The last column says what was simulated. signoff's own lines
-say "on the schematic" for every row of a configuration of kind models, and its notes list
-the blocks that stayed schematic. The cell benches simulate the extracted bitcell, the
-whole-macro benches the extracted column, decoder and header, and only the control block
-stays a schematic.
+fresh clone with an empty HOME (of commit 74ddd18, 3924 s of wall time and 447.6 CPU minutes
+on 8 cores). Every configuration ended SIGNOFF PASS. The worst figure of each row is given
+with the condition where it was found. The last column says what was simulated. signoff's
+own lines say "on the schematic" for every row of a configuration of kind models, and its
+notes list the blocks that stayed schematic (only the bench's own driver and load cells).
+The cell benches simulate the extracted bitcell, the whole-macro benches the extracted
+column, decoder, header and control block, and ``read_access_macro`` the extraction of the
+whole assembled macro.
 
 .. include:: results.rst
 

@@ -379,5 +379,8 @@ the sign-off rules and the stock flow's scripts. The failing cases are hand esti
      - The drawn macro adds 15 to 20 CPU minutes to a run that can't land on 2 cores.
      - Serious
      - ``.ic`` on Q alone in every whole-macro preset, the retention bench cut to a quarter
-       of its points, and the macro's own row to run at ss only.
-     - The CPU minutes that ``.ci/run`` prints, against the last release's 368.9.
+       of its points, and the macro's own row to run at ss only. The run still grew with
+       the drawn control block: 447.6 CPU minutes against 330.3, most of it in the
+       checkerboards (``doc/notes/ci-cpu-budget.md``).
+     - The CPU minutes that ``.ci/run`` prints. Not met: the growth stands in
+       ``signoff/pending`` under ``ci_cpu_budget``.

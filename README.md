@@ -13,9 +13,9 @@ The whole macro is drawn: one GDS of 66.83 x 119.08 um (7,958.1 um2), clean in t
 and in LVS against `cells/pharam.sp`, with its pins on metal, a boundary and a LEF abstract
 (`build/layout/pharam.lef`) that the sign-off run checks. The kit's smallest single-port SRAM
 macro, RM_IHPSG13_1P_256x16, is 236.8 x 118.78 um (28,127 um2) in the kit's LEF for 4 kb, so
-pharam takes 27% of its area for a sixteenth of its bits. Its 8T cell and its own decoder,
-control and header suit a small buffer that must read in 5 ns down to 0.95 V, where a
-compiled array's density does not pay.
+pharam takes 28% of its area for a sixteenth of its bits. Its 8T cell and its own decoder,
+control and header suit a small buffer that must read in 5 ns at 1.08 V and keep working at
+0.95 V, where a compiled array's density does not pay.
 
 | Block | Drawn by | Size |
 |---|---|---|
@@ -84,48 +84,54 @@ block's placement in `doc/notes/ctrl-layout.md`. `make pictures` draws every pic
 ## Status
 
 The figures below come from one whole `make test`, run by `.ci/run` on a fresh clone of
-commit f1194a2 with an empty HOME. Every row with its figure, its condition and what was
-simulated is in the datasheet's results table. "Extracted macro" means the capacitance-only
-extractions of the drawn column (in all 16 columns), decoder and header, with the control
-block as a schematic with estimated wire loads.
+commit 74ddd18 with an empty HOME and a copy of the shared folder beside it. Every row with
+its figure, its condition and what was simulated is in the datasheet's results table.
+"Extracted blocks" means the capacitance-only extractions of the drawn column (in all 16
+places), decoder, header and control block, joined by the nets of `cells/pharam.sp`.
+"Extracted macro" means the extraction of the whole assembled GDS.
 
 | Figure | Limit | Result | Simulated |
 |---|---|---|---|
-| Read access, 1.08 V, -40 and 125 C, five corners | at most 5 ns | 2.885 ns (ss, -40 C) | extracted macro |
-| Read access, tt, 1.2 V (stretch) | at most 3 ns | 1.690 ns | extracted macro |
+| Read access, 1.08 V, -40 and 125 C, five corners | at most 5 ns | 3.110 ns (ss, -40 C) | extracted blocks |
+| Read access, ss, 1.08 V, -40 C | at most 5 ns | 3.110 ns | extracted macro |
+| Read access, tt, 1.2 V (stretch) | at most 3 ns | 1.806 ns | extracted blocks |
 | Hold SNM, mean - 4 sigma, 1.08 V | at least 100 mV | 346.5 mV | extracted bitcell, 50 samples |
 | Write margin, mean - 4 sigma, 1.08 V | at least 100 mV | 192.6 mV | extracted bitcell, 50 samples |
 | Retention voltage, mean + 4 sigma | at most 700 mV | 321.3 mV | extracted bitcell, 50 samples |
-| Checkerboard, 0.95 V 25 MHz and 1.32 V 100 MHz, five corners | 0 bits wrong | 0 | extracted macro |
-| Active power, tt, 1.2 V, 100 MHz | at most 0.3 mW | 0.280 mW | extracted macro |
-| Standby, whole macro, tt, 1.2 V, 27 C | at most 0.5 uA | 0.040 uA | extracted macro |
-| Header drop, 1.32 V, tt and ff, 27 and 125 C | at most 20 mV | 10.93 mV simulated (tt, 27 C), 13.8 mV with the computed rail drop | extracted macro, and the drawn rails by hand |
-| Delay chain beyond the decoder | at least 30% | 32.66% (ss) | schematic control block, extracted decoder |
-| Model access against the transistors, 1.08 V | at most 15% | 3.20 to 6.38% (ss, -40 C at the largest) | model and extracted macro |
+| Checkerboard, 0.95 V 25 MHz and 1.32 V 100 MHz, five corners | 0 bits wrong | 0 | extracted blocks |
+| Active power, tt, 1.2 V, 100 MHz | at most 0.3 mW | 0.297 mW | extracted blocks |
+| Standby, whole macro, tt, 1.2 V, 27 C | at most 0.5 uA | 0.041 uA | extracted blocks |
+| Header drop, 1.32 V, tt and ff, 27 and 125 C | at most 20 mV | 9.78 mV simulated (tt, 27 C), 11.9 mV with the drawn rails (tt, 125 C) | extracted blocks, and the drawn rails by `make rail-drop` |
+| Delay chain beyond the decoder | at least 30% | 44.53% (ff) | extracted control block and decoder |
+| Model access against the transistors, 1.08 V | at most 15% | 2.98 to 5.70% (ss, -40 C at the largest) | model and extracted blocks |
 | Self-test bench and reset test | 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
-| Self-test flow, slow and fast Liberty, 5% derate | slack at least 0, no violation | setup 4.061 and 4.877 ns, hold 0.281 and 0.122 ns, 0 violations | routed self-test |
-| DRC and LVS of the bitcell, the column, the decoder and the header | clean, match | clean, match | drawn blocks |
+| Self-test flow, slow and fast Liberty, 5% derate | slack at least 0, no violation | setup 3.614 and 4.444 ns, hold 0.283 and 0.123 ns, 0 violations | routed self-test |
+| Macro area | 8,000 um2 (plan budget) | 7,958.1 um2 | drawn macro |
+| DRC, LVS and LEF of the macro; DRC and LVS of every block | clean, match | clean, match | drawn blocks and macro |
 
-The header drop adds the rail resistance that a capacitance-only extraction leaves out, from
-the drawn straps and rails with metal's rise at 125 C: at most 2.9 mV at the kit's typical
-sheet resistance and 3.7 mV at its maximum (`doc/notes/rail-resistance.md`).
+The run exited 0 with SIGNOFF PASS on every configuration: `signoff/pharam.toml` with all 39
+specification items, the three goals and all four planted faults, and
+`signoff/pharam_column.toml`, `signoff/pharam_ctrl.toml`, `signoff/pharam_header.toml`,
+`signoff/pharam_macro.toml` and `signoff/pharam_rowdec.toml`. The run took 3924 s of wall time
+and 447.6 CPU minutes on 8 cores.
 
-The run exited 0. `signoff run` ended SIGNOFF PASS on `signoff/pharam.toml`, with all 39
-specification items, the three goals and all four planted faults passed, and on
-`signoff/pharam_column.toml`, `signoff/pharam_rowdec.toml` and `signoff/pharam_header.toml`.
-The write fault (`pullup_width_slip`) is now caught by `write_margin_mean`, the header gate
-slip by `header_write`, the keeper length slip by `model_keeper_ratio`, the self-test pause
-slip by `selftest_bench`, and the column's layout fault by LVS. The run took 2745 s of wall time and 330.3 CPU minutes on 8 cores.
+The drawn control block costs read access and power. Its cells' own wiring slows the clock
+path, so the access at ss and -40 C rose from 2.885 to 3.110 ns. It also put the active power
+at 0.302 mW, over the 0.3 mW row, until the data flip-flops were clocked through clock gates
+on writes only (`doc/notes/data-flop-clock-gates.md`).
 
 These items stay open in `signoff/pending`:
 
-- `ci_cpu_budget`. The run took 330.3 CPU minutes against a budget of 250, most of it in the
-  eleven whole-macro checkerboards. The budget is below what ngspice can do here, because it
+- `ci_cpu_budget`. The run took 447.6 CPU minutes against a budget of 250, and against
+  330.3 for the last release: the drawn control block's extraction, the clock gates' cells,
+  the tighter tolerance of the 0.95 V checkerboards and the two new configurations
+  (`doc/notes/ci-cpu-budget.md`). The budget is below what ngspice can do here, because it
   evaluates every PSP103 instance at every iteration and the idle cells are 55 to 60% of
   each; the attempts and their figures are in `doc/notes/ci-cpu-budget.md`.
-- The review findings not built yet (M3, M4, M8 to M11), the one left as drawn (M12), the
-  latch contacts' 0.2 um clearance (M7), and the plan findings that come with the control
-  block and the assembly (P1, P2, P4). Each line of `doc/design_review.rst` names its test
+- `input_timing`. The datasheet's input setup and hold predate the data flops' clock gates,
+  and their rerun did not finish (`doc/notes/input-timing.md`).
+- The review findings not built yet (M3, M4, M9 to M11), the one left as drawn (M12) and the
+  latch contacts' 0.2 um clearance (M7). Each line of `doc/design_review.rst` names its test
   or run.
 
 There is no feedback amplifier and no self-biased block in pharam, so no stability or

@@ -100,6 +100,32 @@ of commit 77ac528 took 3083 s of wall time and 368.9 CPU minutes on 8 cores. Fro
 The budget stays open as `ci_cpu_budget`. On a 2-core machine the run would need about 185
 minutes, past CI's 120.
 
+## The macro drawn
+
+With the control block placed, routed and extracted, the whole macro assembled and signed off
+in two more configurations, the fresh-clone `.ci/run` of commit 74ddd18 (empty HOME, the
+shared folder beside it, 8 cores, nothing else running) took 3924 s of wall time and
+447.6 CPU minutes, against 330.3 for the last release. The run grew, against the rule that
+no step may grow it. From ngspice's `Total analysis time` of each run, against the same
+figures of the first fresh-clone run of the drawn macro (commit 421fb1a, six-row control
+block, data flops clocked on every read, every checkerboard at reltol 2e-3):
+
+| Bench | Runs | 421fb1a | 74ddd18 | Why it grew |
+|---|---|---|---|---|
+| checkerboard at 0.95 V | 5 | 52.8 min (two runs stopped early) | 114.3 min | reltol 1e-3, needed to finish at all (`checkerboard-timestep.md`) |
+| checkerboard at 1.2 and 1.32 V | 6 | 87.2 min | 105.1 min | the extracted control block with its clock gates, 648 fF of wiring and 58 cells |
+| access | 12 | 27.2 min | 32.9 min | the same |
+| power | 5 | 24.5 min | 25.7 min | |
+
+The configurations of the control block (one OpenROAD run, DRC, LVS and the control bench at
+three corners) and of the macro (DRC, LVS and extraction of 3,727 devices, and one access
+transient) add about 10 CPU minutes. The 0.95 V checkerboards cannot go back to 2e-3, and the
+extracted control block cannot leave the whole-macro benches. On a 2-core machine the run
+would need about 225 minutes, against CI's 120, so `ci_cpu_budget` stays open. The way to
+pay it back is the one the replica-timed cycle's plan gives: the model's reference access on
+a critical-path netlist in place of the whole macro, and benches that simulate the array's
+idle rows less often.
+
 ## Operating point and tolerances of the whole macro
 
 ngspice evaluates every PSP103 instance at every Newton iteration, and bypass does not apply

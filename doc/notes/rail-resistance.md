@@ -78,27 +78,28 @@ resistances and rail drops alone.
 
 ## Result
 
-The simulated drop is the header drop row's figure, the power bench on the whole macro with
-the extracted column and the schematic 128 um header (`signoff sim signoff/pharam.toml power
---corner tt` and `--corner ff`, with `--at temp=125` for the 125 C rows). The power bench
-already holds the 1 ohm estimate between the header and the columns in `cells/pharam.sp`,
-which the hand figure counts again. The bound stacks the largest current, 125 C and the
-kit's maximum sheet resistance on the largest simulated drop.
+The simulated drop is the header drop row's figure: the power bench on the extracted column,
+decoder, header and control block, joined by the ideal nets of `cells/pharam.sp`, in the
+fresh-clone `.ci/run` of commit 74ddd18. The macro netlist no longer carries the 1 ohm rail
+estimate that earlier runs held, so the rail is counted once. `make rail-drop` printed this
+table from that run's values. The bound stacks the largest current, 125 C and the kit's
+maximum sheet resistance on the largest simulated drop.
 
-| Condition | Simulated | Current | Strip | Rail alone | Total | Rail mesh | Total |
-|---|---|---|---|---|---|---|---|
-| tt, 1.32 V, 27 C | 10.73 mV | 0.684 mA | 0.97 ohm | 9.04 ohm | 17.6 mV | 2.00 ohm | 12.8 mV |
-| ff, 1.32 V, 27 C | 10.19 mV | 0.868 mA | 0.97 ohm | 9.04 ohm | 18.9 mV | 2.00 ohm | 12.8 mV |
-| tt, 1.32 V, 125 C | 10.51 mV | 0.618 mA | 1.17 ohm | 12.05 ohm | 18.7 mV | 2.52 ohm | 12.8 mV |
-| ff, 1.32 V, 125 C | 9.80 mV | 0.790 mA | 1.17 ohm | 12.05 ohm | 20.2 mV | 2.52 ohm | 12.7 mV |
-| bound | 10.73 mV | 0.868 mA | 1.31 ohm | 14.79 ohm | 24.7 mV | 2.96 ohm | 14.4 mV |
+| Condition | Current | Strip | Rail mesh | Rail drop | Simulated | Total |
+|---|---|---|---|---|---|---|
+| tt, 1.32 V, 27 C | 0.684 mA | 0.98 ohm | 2.00 ohm | 2.04 mV | 9.78 mV | 11.8 mV |
+| ff, 1.32 V, 27 C | 0.868 mA | 0.98 ohm | 2.00 ohm | 2.59 mV | 8.96 mV | 11.6 mV |
+| tt, 1.32 V, 125 C | 0.618 mA | 1.18 ohm | 2.52 ohm | 2.29 mV | 9.57 mV | 11.9 mV |
+| ff, 1.32 V, 125 C | 0.790 mA | 1.18 ohm | 2.52 ohm | 2.92 mV | 8.79 mV | 11.7 mV |
+| bound | 0.868 mA | | | 3.72 mV | 9.78 mV | 13.5 mV |
 
-With the rails alone, as the design review estimated them, the total reaches 20.2 mV at ff
-and 125 C, over the 20 mV row, and 24.7 mV at the bound. The drawn bitcell's Metal2 tracks
-share the row's current among all eight rails, and with them the rails add 2.0 to 3.0 ohm.
-The total is then 12.8 mV at every condition and 14.4 mV at the bound, under the 20 mV row
-with 5.6 mV to spare.
+The drawn bitcell's Metal2 tracks share the row's current among all eight rails, and with
+them the rails add 2.0 to 2.5 ohm. Counted alone, as the design review estimated them, the
+rails would add 9.0 to 12.1 ohm and reach 20.2 mV at ff and 125 C. The total is 11.9 mV at
+worst and 13.5 mV at the bound, under the 20 mV row with 6.5 mV to spare.
 
-The figure holds only while the assembled macro keeps three things: the VDDA track and its
-Via1 in every bitcell, every VDDA rail run onto the landing spine, and the VDDA pin near the
-middle of the finger stack.
+The assembled macro keeps the three things that the figure rests on: the VDDA track and its
+Via1 in every bitcell, every VDDA rail run onto the landing spine (`layout/pharam.py` runs
+all eight 1.5 um past the array edge), and VDDA fed over the whole strap (the macro's VDDA
+pin is a Metal4 rectangle over the header's VDDA strap with a Via3 every micrometre, which
+feeds the strap at least as well as one pin at the middle of the finger stack).

@@ -29,9 +29,12 @@ same figures. The slacks are OpenSTA's on the routed design with the extracted S
 | Detailed route violations | 0 |
 | Run time | 72 s of wall time, 1.4 CPU minutes on 2 threads |
 
+With t_ACC at 0.95 V taken from the extracted blocks (5.028 ns, see the constraints below),
+the fresh-clone `.ci/run` of commit 74ddd18 gave setup slacks of 3.614 ns (slow) and
+4.444 ns (fast), hold slacks of 0.283 and 0.123 ns and no route violation.
+
 The worst setup path at both corners starts at mem_q and ends in the fail address register,
-because mem_q arrives 4.603 ns into the cycle (5.028 ns since the control block is drawn;
-the slacks in this note are from the earlier figure). The worst hold at the macro pins is 0.19 ns,
+because mem_q arrives 4.603 ns into the cycle (5.028 ns since the control block is drawn). The worst hold at the macro pins is 0.19 ns,
 from the address register to mem_a at the fast corner.
 
 ## Constraints
