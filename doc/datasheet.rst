@@ -397,7 +397,7 @@ Results
 -------
 
 Every figure in the table below comes from one whole ``make test``, run by ``.ci/run`` on a
-fresh clone with an empty HOME (of commit 74ddd18, 3924 s of wall time and 447.6 CPU minutes
+fresh clone with an empty HOME (of commit fd82a3f, 3924 s of wall time and 447.6 CPU minutes
 on 8 cores). Every configuration ended SIGNOFF PASS. The worst figure of each row is given
 with the condition where it was found. The last column says what was simulated. signoff's
 own lines say "on the schematic" for every row of a configuration of kind models, and its

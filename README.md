@@ -84,7 +84,7 @@ block's placement in `doc/notes/ctrl-layout.md`. `make pictures` draws every pic
 ## Status
 
 The figures below come from one whole `make test`, run by `.ci/run` on a fresh clone of
-commit 74ddd18 with an empty HOME and a copy of the shared folder beside it. Every row with
+commit fd82a3f with an empty HOME and a copy of the shared folder beside it. Every row with
 its figure, its condition and what was simulated is in the datasheet's results table.
 "Extracted blocks" means the capacitance-only extractions of the drawn column (in all 16
 places), decoder, header and control block, joined by the nets of `cells/pharam.sp`.

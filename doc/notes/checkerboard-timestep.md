@@ -44,6 +44,6 @@ The deck sets reltol in its control section: 1e-3, the configuration's own, in t
 below 1 V, and 2e-3 at 1.2 and 1.32 V, where no run has stopped. The five 0.95 V runs pay
 for the tighter tolerance in CPU time (see `doc/notes/ci-cpu-budget.md`).
 
-In the fresh-clone `.ci/run` of commit 74ddd18 all eleven checkerboard runs finished and
+In the fresh-clone `.ci/run` of commit fd82a3f all eleven checkerboard runs finished and
 read 512 bits with no error. The five 0.95 V runs took 1225 to 1542 s of analysis each,
 against 962 to 1141 s for the runs at 1.2 and 1.32 V.

@@ -103,14 +103,14 @@ minutes, past CI's 120.
 ## The macro drawn
 
 With the control block placed, routed and extracted, the whole macro assembled and signed off
-in two more configurations, the fresh-clone `.ci/run` of commit 74ddd18 (empty HOME, the
+in two more configurations, the fresh-clone `.ci/run` of commit fd82a3f (empty HOME, the
 shared folder beside it, 8 cores, nothing else running) took 3924 s of wall time and
 447.6 CPU minutes, against 330.3 for the last release. The run grew, against the rule that
 no step may grow it. From ngspice's `Total analysis time` of each run, against the same
 figures of the first fresh-clone run of the drawn macro (commit 421fb1a, six-row control
 block, data flops clocked on every read, every checkerboard at reltol 2e-3):
 
-| Bench | Runs | 421fb1a | 74ddd18 | Why it grew |
+| Bench | Runs | 421fb1a | fd82a3f | Why it grew |
 |---|---|---|---|---|
 | checkerboard at 0.95 V | 5 | 52.8 min (two runs stopped early) | 114.3 min | reltol 1e-3, needed to finish at all (`checkerboard-timestep.md`) |
 | checkerboard at 1.2 and 1.32 V | 6 | 87.2 min | 105.1 min | the extracted control block with its clock gates, 648 fF of wiring and 58 cells |

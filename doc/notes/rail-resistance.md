@@ -80,7 +80,7 @@ resistances and rail drops alone.
 
 The simulated drop is the header drop row's figure: the power bench on the extracted column,
 decoder, header and control block, joined by the ideal nets of `cells/pharam.sp`, in the
-fresh-clone `.ci/run` of commit 74ddd18. The macro netlist no longer carries the 1 ohm rail
+fresh-clone `.ci/run` of commit fd82a3f. The macro netlist no longer carries the 1 ohm rail
 estimate that earlier runs held, so the rail is counted once. `make rail-drop` printed this
 table from that run's values. The bound stacks the largest current, 125 C and the kit's
 maximum sheet resistance on the largest simulated drop.

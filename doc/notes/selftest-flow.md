@@ -30,7 +30,7 @@ same figures. The slacks are OpenSTA's on the routed design with the extracted S
 | Run time | 72 s of wall time, 1.4 CPU minutes on 2 threads |
 
 With t_ACC at 0.95 V taken from the extracted blocks (5.028 ns, see the constraints below),
-the fresh-clone `.ci/run` of commit 74ddd18 gave setup slacks of 3.614 ns (slow) and
+the fresh-clone `.ci/run` of commit fd82a3f gave setup slacks of 3.614 ns (slow) and
 4.444 ns (fast), hold slacks of 0.283 and 0.123 ns and no route violation.
 
 The worst setup path at both corners starts at mem_q and ends in the fail address register,
