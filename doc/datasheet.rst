@@ -221,12 +221,20 @@ sg13g2_buf_2 with 100 ps edges and every Q loaded by 10 fF of wire and a kit fli
      -
      - ss and ff, 0.95 to 1.32 V (worst ss, 0.95 V, -40 C)
      - input timing search, schematic control block and decoder, before the data flops' clock gates
-   * - Input hold, CLK to A, D, WE and CE
+   * - Input hold, CLK to A, WE and CE
      - t_H
      - 0.199 ns
      -
      - as above
      - input timing search, schematic control block and decoder, before the data flops' clock gates
+   * - Input hold, CLK to D
+     - t_H
+     - not yet measured
+     -
+     - longer than the other inputs' hold, because the data flip-flops take their clock
+       through clock gates; a hold of 0.2 ns fails at ss, 0.95 V, -40 C
+     - D falling 0.2 ns after CLK with WE and CE high, extracted control block and decoder;
+       open as ``input_timing`` in ``signoff/pending``
    * - Clock period
      - t_CYC
      - 10 ns
@@ -275,7 +283,7 @@ Power
      - Figure
      - Limit
    * - Active power, alternating write and read
-     - tt, 1.2 V, 27 C, 100 MHz
+     - tt, 1.2 V, 27 C, 100 MHz, checkerboard words, each write flipping all 16 bits
      - 0.297 mW
      - 0.3 mW
    * - Standby current, whole macro, clock stopped
@@ -294,6 +302,9 @@ Power
      - tt and ff, 1.32 V, 27 and 125 C
      - 11.9 mV (tt, 125 C)
      - 20 mV
+
+Each 1 read discharges its read bitline, which the precharge then restores, so data with
+more 1s takes more active power, and reading all-ones words exceeds 0.3 mW.
 
 These figures come from the power and standby benches on the extracted column, decoder,
 header and control block in the run named under `Results`_. The active power is 0.297 mW

@@ -325,6 +325,12 @@ together. The failing cases are the review's figures.
      - Minor
      - Left as drawn for 256 bits, since a smaller cell matters once the array grows.
      - Stands in ``signoff/pending`` as ``M12``.
+   * - M13
+     - The active power named no data, and D kept the 0.199 ns hold found before the clock
+       gates.
+     - Serious
+     - The Power table names checkerboard words; D's hold has its own row, not yet measured.
+     - Stands in ``signoff/pending`` as ``input_timing``.
 
 Review of the plan for the whole macro drawn
 --------------------------------------------

@@ -99,7 +99,7 @@ places), decoder, header and control block, joined by the nets of `cells/pharam.
 | Write margin, mean - 4 sigma, 1.08 V | at least 100 mV | 192.6 mV | extracted bitcell, 50 samples |
 | Retention voltage, mean + 4 sigma | at most 700 mV | 321.3 mV | extracted bitcell, 50 samples |
 | Checkerboard, 0.95 V 25 MHz and 1.32 V 100 MHz, five corners | 0 bits wrong | 0 | extracted blocks |
-| Active power, tt, 1.2 V, 100 MHz | at most 0.3 mW | 0.297 mW | extracted blocks |
+| Active power, tt, 1.2 V, 100 MHz, alternating write and read of checkerboard words, each write flipping all 16 bits | at most 0.3 mW | 0.297 mW | extracted blocks |
 | Standby, whole macro, tt, 1.2 V, 27 C | at most 0.5 uA | 0.041 uA | extracted blocks |
 | Header drop, 1.32 V, tt and ff, 27 and 125 C | at most 20 mV | 9.78 mV simulated (tt, 27 C), 11.9 mV with the drawn rails (tt, 125 C) | extracted blocks, and the drawn rails by `make rail-drop` |
 | Delay chain beyond the decoder | at least 30% | 44.53% (ff) | extracted control block and decoder |
@@ -129,7 +129,8 @@ These items stay open in `signoff/pending`:
   evaluates every PSP103 instance at every iteration and the idle cells are 55 to 60% of
   each; the attempts and their figures are in `doc/notes/ci-cpu-budget.md`.
 - `input_timing`. The datasheet's input setup and hold predate the data flops' clock gates,
-  and their rerun did not finish (`doc/notes/input-timing.md`).
+  and their rerun did not finish (`doc/notes/input-timing.md`). D's hold is longer behind
+  the gates: a hold of 0.2 ns fails at ss, 0.95 V, -40 C, so the datasheet gives it no figure.
 - The review findings not built yet (M3, M4, M9 to M11), the one left as drawn (M12) and the
   latch contacts' 0.2 um clearance (M7). Each line of `doc/design_review.rst` names its test
   or run.

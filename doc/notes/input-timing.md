@@ -17,12 +17,12 @@ its own. The table below was made before the gates and with the schematic contro
 A rerun of `make input-timing` with the gates and the extracted control block
 (`signoff sim signoff/pharam.toml input_timing --corner ss --at vdd=0.95,1.08 -j 2`, the same
 at ff) did not finish: each of the four searches passed the bench's 30 minute limit while
-the machine ran eleven checkerboard runs beside it. Until it is rerun, the datasheet's t_S
-and t_H and the self-test flow's port constraints keep the figures below, which do not hold
-the gate's delay on D, and the rerun stands in `signoff/pending` as `input_timing`. The
-search first failed on the extracted decoder for another reason: the deck's stand-in write
-driver sg13g2_nand2_1 was missing from the bench's cell list, which the decoder's schematic
-had supplied before it was drawn. The list now names it.
+the machine ran eleven checkerboard runs beside it. Until it is rerun, the datasheet's t_S,
+its t_H of A, WE and CE, and the self-test flow's port constraints keep the figures below,
+which do not hold the gate's delay on D, and the rerun stands in `signoff/pending` as
+`input_timing`. The search first failed on the extracted decoder for another reason: the
+deck's stand-in write driver sg13g2_nand2_1 was missing from the bench's cell list, which the
+decoder's schematic had supplied before it was drawn. The list now names it.
 
 ## Results
 
@@ -41,8 +41,7 @@ of VDD to the rising CLK edge at 50%.
 
 All four pins agree because they use the same flip-flop and the same clock net. Their loads
 differ (the decoder on A, the write drivers on D), which moves CLK to Q but not the window.
-The worst setup and hold are both at ss, 0.95 V and -40 C, so the datasheet gives t_S 0.111 ns
-and t_H 0.199 ns for every input.
+The worst setup and hold are both at ss, 0.95 V and -40 C, 0.111 ns and 0.199 ns.
 
 The flip-flops' own CLK to Q with a long setup is 0.686 ns at ss, 0.95 V, 0.450 ns at ss,
 1.08 V, and 0.192 ns (-40 C) and 0.209 ns (125 C) at ff.
