@@ -304,7 +304,8 @@ Power
      - 20 mV
 
 Each 1 read discharges its read bitline, which the precharge then restores, so data with
-more 1s takes more active power, and reading all-ones words exceeds 0.3 mW.
+more 1s takes more active power, and reading all-ones words in the same alternation exceeds
+0.3 mW (a run of the whole extracted macro outside CI).
 
 These figures come from the power and standby benches on the extracted column, decoder,
 header and control block in the run named under `Results`_. The active power is 0.297 mW
